@@ -1,0 +1,51 @@
+# ALNOR - build, simulate, test and sign off.
+#   make build            synthesise the controller and compile it for d_cosim
+#   make test             the project's tests (measurements, logic benches)
+#   make sim BENCH=function CORNER=tt    one bench at one corner (signoff sim)
+#   make signoff          signoff run on every configuration in signoff/
+#   make netlist          build/alnor_flat.spice: every block in one file, for hand runs
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+PYTHON ?= python3
+BENCH ?= function
+CORNER ?= tt
+
+CTRL_SV := rtl/ctrl.sv
+CTRL_SYN := build/ctrl/ctrl_syn.v
+CTRL_VVP := build/ctrl/ctrl.vvp
+
+.PHONY: build logic test test-py test-logic sim signoff netlist clean
+
+build: logic netlist
+
+logic: $(CTRL_VVP)
+
+$(CTRL_SYN) $(CTRL_VVP): $(CTRL_SV) flow/synth.tcl rtl/build.sh
+	bash rtl/build.sh
+
+netlist: build/alnor_flat.spice
+
+# for hand runs only: sign-off supplies the cells itself
+build/alnor_flat.spice: ip/*.spice
+	@mkdir -p build
+	cat ip/*.spice > $@
+
+test: test-py test-logic
+
+test-py:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: $(CTRL_VVP)
+	bash rtl/tb/run.sh
+
+sim: build
+	signoff sim signoff/alnor.toml $(BENCH) --corner $(CORNER)
+
+signoff: build
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || rc=1; done; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Figures of the whole-receiver benches, from the waveforms a deck wrote.
+
+Each whole-receiver deck ends with
+    set wr_singlescale
+    set wr_vecnames
+    wrdata rx.dat <vectors>
+in its run folder; the sign-off tool then runs
+    python3 bench/rxmeas.py BENCH [rx.dat]
+from the project's root with SIGNOFF_DIR set to that folder, and reads the
+lines `name = number` printed here.  Every figure is computed over a whole
+number of carrier periods (specification, 'Rail mean' and 'PCE').  Anything
+missing, garbled or out of the simulated window raises, and the script exits
+non-zero: it never prints a default.
+
+Vectors (the decks name them with `let` before wrdata):
+  vdc1 vdc2 ac      rails and coil node, V
+  icoil             coil current into the receiver at AC, A
+  il1 il2           load currents of VDC1 and VDC2, A
+  rstn              controller reset (the logic runs while it is high)
+  vmax vmin         the selectors' outputs (stress bench)
+  test ramp         thresholds bench: TEST pin and the ramped rail
+  iq1 iq2           iq bench: currents from the two rail supplies
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+F0 = 13.56e6            # carrier, Hz
+T0 = 1.0 / F0
+VDC1_T = 3.0            # rail targets, V
+VDC2_T = 1.2
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured: never replaced by a default."""
+
+
+# ---------------------------------------------------------------- reading
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict name -> numpy array, with 'time' strictly increasing."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as fh:
+        header = fh.readline().split()
+        if len(header) < 2 or header[0] != "time":
+            raise MeasureError(f"{path}: header is not 'time <vectors>'")
+        rows = []
+        for n, line in enumerate(fh, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(header):
+                raise MeasureError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError as exc:
+                raise MeasureError(f"{path}:{n}: unparsed line") from exc
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    out = {name: data[:, k] for k, name in enumerate(header)}
+    t = out["time"]
+    keep = np.concatenate(([True], np.diff(t) > 0))   # ngspice may repeat a break point
+    if not np.all(np.diff(t[keep]) > 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {k: v[keep] for k, v in out.items()}
+
+
+def need(data, name):
+    if name not in data:
+        raise MeasureError(f"vector {name} was not written")
+    return data[name]
+
+
+# ---------------------------------------------------------------- primitives
+def _check_window(t, t0, t1):
+    if not t1 > t0:
+        raise MeasureError(f"empty window {t0:g} .. {t1:g}")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0:g} .. {t1:g} outside the run {t[0]:g} .. {t[-1]:g}")
+
+
+def integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], the ends interpolated."""
+    _check_window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def mean(t, y, t0, t1):
+    return integral(t, y, t0, t1) / (t1 - t0)
+
+
+def periods(t0, n):
+    """The window of n whole carrier periods from t0."""
+    if n < 1 or int(n) != n:
+        raise MeasureError("a window holds a whole, positive number of periods")
+    return t0, t0 + n * T0
+
+
+def fundamental(t, y, t0, t1):
+    """Amplitude of the carrier-frequency component of y over whole periods."""
+    n = (t1 - t0) / T0
+    if abs(n - round(n)) > 1e-6 or round(n) < 1:
+        raise MeasureError("the fundamental needs a whole number of periods")
+    w = 2 * math.pi * F0
+    a = 2 * mean(t, y * np.cos(w * t), t0, t1)
+    b = 2 * mean(t, y * np.sin(w * t), t0, t1)
+    return math.hypot(a, b)
+
+
+def err_pct(value, target):
+    return abs(value - target) / target * 100.0
+
+
+def worst(*values):
+    """The largest of several figures (each already a 'worse is larger' figure)."""
+    if not values:
+        raise MeasureError("nothing to compare")
+    return max(values)
+
+
+def pce_pct(t, v1, i1, v2, i2, vtank, icoil, t0, t1):
+    """DC output power over real power into the rectifier at the coil node."""
+    pin = mean(t, vtank * icoil, t0, t1)
+    if not pin > 0:
+        raise MeasureError(f"input power {pin:g} W is not positive")
+    pout = mean(t, v1 * i1, t0, t1) + mean(t, v2 * i2, t0, t1)
+    return 100.0 * pout / pin, pin, pout
+
+
+def period_means(t, y, t0, t1):
+    """Means over consecutive whole periods from t0 up to t1: (ends, means)."""
+    n = int(math.floor((t1 - t0) / T0 + 1e-9))
+    if n < 1:
+        raise MeasureError("no whole period in the window")
+    ends = t0 + T0 * np.arange(1, n + 1)
+    means = np.array([mean(t, y, e - T0, e) for e in ends])
+    return ends, means
+
+
+def settle_time(t, y, target, tol_pct, t0, t1):
+    """Time from t0 until the one-period mean of y stays within tol of target
+    up to t1 (the end of the last period outside the band, less t0).  Raises
+    when the last period is still outside: the run was too short to tell."""
+    ends, means = period_means(t, y, t0, t1)
+    bad = np.abs(means - target) > tol_pct / 100.0 * target
+    if bad[-1]:
+        raise MeasureError(f"still outside {tol_pct}% of {target} V at {ends[-1]:g} s")
+    if not bad.any():
+        return 0.0
+    last = int(np.nonzero(bad)[0][-1])
+    return float(ends[last] - t0)
+
+
+def crossings(t, y, level):
+    """Times where y crosses level: (rising list, falling list), interpolated."""
+    s = y - level
+    up, down = [], []
+    for k in range(len(s) - 1):
+        if s[k] < 0 <= s[k + 1] or s[k] <= 0 < s[k + 1]:
+            up.append(t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k]))
+        elif s[k] > 0 >= s[k + 1] or s[k] >= 0 > s[k + 1]:
+            down.append(t[k] + (t[k + 1] - t[k]) * (s[k]) / (s[k] - s[k + 1]))
+    return up, down
+
+
+def mean_move_mv(t, y, t_step):
+    """Move of the rail's mean: 3 to 5 us after a step against the 2 us before
+    it (specification, cross-regulation), rounded to whole periods."""
+    n_pre = int(round(2e-6 / T0))
+    n_post = int(round(2e-6 / T0))
+    pre = mean(t, y, t_step - n_pre * T0, t_step)
+    a = t_step + 3e-6
+    post = mean(t, y, a, a + n_post * T0)
+    return 1000.0 * abs(post - pre)
+
+
+# ---------------------------------------------------------------- benches
+def _rx_common(data, t0, n):
+    t = need(data, "time")
+    a, b = periods(t0, n)
+    v1, v2 = need(data, "vdc1"), need(data, "vdc2")
+    m1, m2 = mean(t, v1, a, b), mean(t, v2, a, b)
+    vtank = need(data, "ac") - v2
+    icoil = need(data, "icoil")
+    pce, pin, pout = pce_pct(t, v1, need(data, "il1"), v2, need(data, "il2"),
+                             vtank, icoil, a, b)
+    sel = (t >= a) & (t <= b)
+    rst = need(data, "rstn")
+    run = sel & (rst > 0.5 * v2)
+    figs = {
+        "vdc1_mean_v": m1,
+        "vdc2_mean_v": m2,
+        "vdc1_err_pct": err_pct(m1, VDC1_T),
+        "vdc2_err_pct": err_pct(m2, VDC2_T),
+        "pce_pct": pce,
+        "pin_mw": 1e3 * pin,
+        "pout_mw": 1e3 * pout,
+        "ac_peak_v": float(np.max(data["ac"][sel])),
+        "ac_min_v": float(np.min(data["ac"][sel])),
+        "tank_fund_v": fundamental(t, vtank, a, b),
+        "vdc2_min_v": float(np.min(v2[sel])),
+        "vdc2_min_logic_v": float(np.min(v2[run])) if run.any() else float("nan"),
+    }
+    if not run.any():
+        raise MeasureError("the controller was held in reset over the whole window")
+    figs["rail_err_pct"] = worst(figs["vdc1_err_pct"], figs["vdc2_err_pct"])
+    return figs
+
+
+def bench_function(data):
+    return _rx_common(data, 1.0e-6, 27)
+
+
+def bench_recovery(data):
+    t = need(data, "time")
+    t_end = t[-1]
+    t1 = settle_time(t, need(data, "vdc1"), VDC1_T, 5.0, 0.0, t_end)
+    t2 = settle_time(t, need(data, "vdc2"), VDC2_T, 5.0, 0.0, t_end)
+    return {"t1_us": 1e6 * t1, "t2_us": 1e6 * t2, "t_reg_us": 1e6 * worst(t1, t2)}
+
+
+def bench_xreg(data, steps2, steps1):
+    """steps2: times of VDC2's load steps (VDC1's mean is judged), steps1: of
+    VDC1's load steps (VDC2's mean is judged)."""
+    t = need(data, "time")
+    v1, v2 = need(data, "vdc1"), need(data, "vdc2")
+    d1 = [mean_move_mv(t, v1, s) for s in steps2]
+    d2 = [mean_move_mv(t, v2, s) for s in steps1]
+    return {"dvdc1_mv": worst(*d1), "dvdc2_mv": worst(*d2)}
+
+
+def thresholds(t, rail, test, design, seg):
+    """Rail voltages at which TEST rises and falls inside the time segment
+    seg = (t0, t1); returns (rise, fall) errors in % of the design values."""
+    sel = (t >= seg[0]) & (t <= seg[1])
+    tt, r, s = t[sel], rail[sel], test[sel]
+    if len(tt) < 4:
+        raise MeasureError("the segment holds no samples")
+    up, down = crossings(tt, s, 0.5 * float(np.max(s)))
+    if len(up) != 1 or len(down) != 1:
+        raise MeasureError(f"TEST toggled {len(up)} up and {len(down)} down in a segment, not once each")
+    rise = float(np.interp(up[0], tt, r))
+    fall = float(np.interp(down[0], tt, r))
+    return rise, fall, err_pct(rise, design[0]), err_pct(fall, design[1])
+
+
+def bench_iq(data):
+    """Mean current drawn from both rail supplies over the last microsecond."""
+    t = need(data, "time")
+    t1 = t[-1]
+    t0 = t1 - 1e-6
+    # Vq1 s1 vdc1 0: ngspice's branch current flows from + (supply) to - (rail)
+    # through the source, so current drawn by the receiver is positive.
+    i1 = mean(t, need(data, "iq1"), t0, t1)
+    i2 = mean(t, need(data, "iq2"), t0, t1)
+    if not i1 + i2 > 0:
+        raise MeasureError(f"the rails deliver no current to ground ({i1 + i2:g} A)")
+    return {"iq1_ua": 1e6 * i1, "iq2_ua": 1e6 * i2, "iq_ua": 1e6 * (i1 + i2)}
+
+
+def bench_thresholds(data):
+    """Freewheel-mode thresholds: VDC1's in the first segment (TM = 10), VDC2's
+    in the second (TM = 11), against the design values THR_DESIGN."""
+    t = need(data, "time")
+    test = need(data, "test")
+    r1 = thresholds(t, need(data, "vdc1"), test, THR_DESIGN["vdc1"], THR_SEGMENTS[0])
+    r2 = thresholds(t, need(data, "vdc2"), test, THR_DESIGN["vdc2"], THR_SEGMENTS[1])
+    return {
+        "vdc1_rise_v": r1[0], "vdc1_fall_v": r1[1],
+        "vdc2_rise_v": r2[0], "vdc2_fall_v": r2[1],
+        "thr_err_pct": worst(r1[2], r1[3], r2[2], r2[3]),
+    }
+
+
+def count_falls(t, y, level, seg):
+    sel = (t >= seg[0]) & (t <= seg[1])
+    _, down = crossings(t[sel], y[sel], level)
+    return len(down)
+
+
+def bench_stress(data):
+    """Upper bound of any device's voltage, VDC2's peak, and the controller
+    resets while forced passive (TM = 01)."""
+    t = need(data, "time")
+    sel = t >= STRESS_FROM
+    ac, v1, v2 = need(data, "ac"), need(data, "vdc1"), need(data, "vdc2")
+    hi = np.maximum(np.maximum(ac, v1), need(data, "vmax"))
+    lo = np.minimum(np.minimum(ac, 0.0), need(data, "vmin"))
+    resets = count_falls(t, need(data, "rstn"), 0.6, STRESS_TM01)
+    return {
+        "vdev_max_v": float(np.max((hi - lo)[sel])),
+        "vdc2_max_v": float(np.max(v2[sel])),
+        "ac_min_v": float(np.min(ac[sel])),
+        "fp_resets": resets,
+    }
+
+
+FIGURE_BENCHES = {
+    "function": bench_function,
+    "pce": bench_function,
+    "rails": bench_function,
+    "recovery": bench_recovery,
+    "iq": bench_iq,
+    "thresholds": bench_thresholds,
+    "stress": bench_stress,
+}
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: rxmeas.py BENCH [file]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "rx.dat")
+    try:
+        data = load(path)
+        if bench == "xreg":
+            figs = bench_xreg(data, steps2=XREG_STEPS2, steps1=XREG_STEPS1)
+        elif bench in FIGURE_BENCHES:
+            figs = FIGURE_BENCHES[bench](data)
+        else:
+            raise MeasureError(f"unknown bench {bench}")
+    except MeasureError as exc:
+        print(f"rxmeas: {bench}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# The xreg deck's step times (bench/xreg.spice states the same schedule).
+XREG_STEPS2 = (3.0e-6, 13.0e-6)      # VDC2's load 0.5 -> 2.5 mA, and back
+XREG_STEPS1 = (8.0e-6, 18.0e-6)      # VDC1's load 2 -> 0.5 mA, and back
+
+# The thresholds deck's segments: TM = 10 ramps VDC1, TM = 11 ramps VDC2.
+THR_SEGMENTS = ((1.0e-6, 9.0e-6), (10.0e-6, 18.0e-6))
+# Design values (rising, falling) at the rail, from the nominal divider ratios,
+# VREF = 0.6 V and the hysteresis network (ip/div1.spice, ip/div2.spice,
+# ip/regcmp.spice state their derivation).
+THR_DESIGN = {"vdc1": (2.95, 2.91), "vdc2": (1.17, 1.15)}
+# The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.5 to 5 us.
+STRESS_FROM = 0.2e-6
+STRESS_TM01 = (2.6e-6, 5.0e-6)
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

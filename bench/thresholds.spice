@@ -1,0 +1,31 @@
+ALNOR thresholds - freewheel-mode regulation thresholds read at the TEST pin
+* As a tester reads them: the rails on DC supplies (1 ohm each), the coil
+* present and undriven, the whole receiver (start-up detector, carrier
+* recovery and controller included, with no carrier edge at all).
+*   TM = 10:  VDC2 at 1.2 V, VDC1 ramps 2.80 -> 3.06 -> 2.80 V (1..9 us)
+*   TM = 11:  VDC1 at 3.0 V, VDC2 ramps 1.10 -> 1.24 -> 1.10 V (10..18 us)
+* rxmeas.py reads the rail voltage where TEST rises and falls in each
+* segment and prints the worst error against the design values.
+.include $ROOT/bench/rx_dut.inc
+Xlink ac vdc2 link vin=0 crx={alnor_crx}
+Vt1 tm1s 0 pwl(0 0 0.1u 0 0.11u 1.2)
+Rtm1 tm1s tm1 1k
+Vt0 tm0s 0 pwl(0 0 9.4u 0 9.41u 1.2)
+Rtm0 tm0s tm0 1k
+Vs1 s1 0 pwl(0 2.80 1u 2.80 5u 3.06 9u 2.80 9.3u 3.0)
+R1 s1 vdc1 1
+Vs2 s2 0 pwl(0 1.2 9.5u 1.2 9.7u 1.10 10u 1.10 14u 1.24 18u 1.10)
+R2 s2 vdc2 1
+.ic v(vdc1)=2.80 v(vdc2)=1.2
+.control
+set num_threads=1
+save v(vdc1) v(vdc2) v(test)
+tran 1n 18u 0 5n
+let vdc1 = v(vdc1)
+let vdc2 = v(vdc2)
+let test = v(test)
+set wr_singlescale
+set wr_vecnames
+wrdata rx.dat vdc1 vdc2 test
+.endc
+.end

@@ -1,0 +1,255 @@
+"""Known-answer tests of the whole-receiver measurements (bench/rxmeas.py).
+
+Each signal here has a figure that can be written down by hand; the
+tolerances are tight enough to catch a factor of 2, a swapped edge or a sign.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import rxmeas as rx  # noqa: E402
+
+T0 = rx.T0
+W = 2 * math.pi * rx.F0
+
+
+def grid(t_end, n=20000, jitter=True):
+    """A non-uniform time grid like a transient's."""
+    rng = np.random.default_rng(7)
+    t = np.linspace(0.0, t_end, n)
+    if jitter:
+        t[1:-1] += (rng.random(n - 2) - 0.5) * (t[1] - t[0]) * 0.4
+    return t
+
+
+def write(path, cols):
+    names = list(cols)
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in zip(*[cols[n] for n in names]):
+            fh.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def receiver_case(v1=3.0, v2=1.2, r1=1500.0, r2=480.0, amp=1.8, icoil_amp=0.02,
+                  phase=0.0, t_end=3.2e-6):
+    """A receiver in steady state: DC rails with a one-period ripple, a sine
+    tank and a coil current at a set phase to it."""
+    t = grid(t_end)
+    rip = 0.05 * np.sin(W * t)                  # zero mean over whole periods
+    vdc1 = v1 + rip
+    vdc2 = v2 + 0.5 * rip
+    vac = vdc2 + amp * np.sin(W * t)
+    ic = icoil_amp * np.sin(W * t + phase)
+    return {
+        "time": t, "vdc1": vdc1, "vdc2": vdc2, "ac": vac, "icoil": ic,
+        "il1": vdc1 / r1, "il2": vdc2 / r2, "rstn": np.full_like(t, 1.2),
+    }
+
+
+def test_mean_of_sine_over_whole_periods_is_its_offset():
+    t = grid(2e-6)
+    y = 0.7 + 0.3 * np.sin(W * t)
+    a, b = rx.periods(0.3e-6, 20)
+    assert rx.mean(t, y, a, b) == pytest.approx(0.7, abs=2e-4)
+
+
+def test_fundamental_amplitude_and_not_the_offset():
+    t = grid(2e-6)
+    y = 0.5 + 1.8 * np.sin(W * t + 0.4) + 0.3 * np.sin(3 * W * t)
+    a, b = rx.periods(0.1e-6, 20)
+    assert rx.fundamental(t, y, a, b) == pytest.approx(1.8, rel=2e-3)
+
+
+def test_fundamental_needs_whole_periods():
+    t = grid(2e-6)
+    with pytest.raises(rx.MeasureError):
+        rx.fundamental(t, np.sin(W * t), 0.1e-6, 0.1e-6 + 10.5 * T0)
+
+
+def test_pce_known_ratio():
+    # input power = 0.5 * 1.8 V * 20 mA * cos(phase); output = 9.0/1500*3 + 1.2^2/480
+    case = receiver_case(phase=0.0, icoil_amp=0.02)
+    t = case["time"]
+    a, b = rx.periods(1e-6, 27)
+    pce, pin, pout = rx.pce_pct(t, case["vdc1"], case["il1"], case["vdc2"],
+                                case["il2"], case["ac"] - case["vdc2"], case["icoil"], a, b)
+    p_in = 0.5 * 1.8 * 0.02
+    p_out = (3.0 ** 2 + 0.05 ** 2 / 2) / 1500 + (1.2 ** 2 + 0.025 ** 2 / 2) / 480
+    assert pin == pytest.approx(p_in, rel=2e-3)
+    assert pout == pytest.approx(p_out, rel=2e-3)
+    assert pce == pytest.approx(100 * p_out / p_in, rel=3e-3)
+
+
+def test_pce_refuses_negative_input_power():
+    case = receiver_case(phase=math.pi)          # coil current reversed: power flows out
+    t = case["time"]
+    a, b = rx.periods(1e-6, 27)
+    with pytest.raises(rx.MeasureError):
+        rx.pce_pct(t, case["vdc1"], case["il1"], case["vdc2"], case["il2"],
+                   case["ac"] - case["vdc2"], case["icoil"], a, b)
+
+
+@pytest.mark.parametrize("v1,v2,expect", [
+    (3.12, 1.2, 4.0),      # VDC1 worse
+    (3.0, 1.26, 5.0),      # VDC2 worse
+    (2.88, 1.17, 4.0),     # both low, VDC1 worse
+    (3.03, 1.14, 5.0),     # both off, VDC2 worse
+])
+def test_function_rail_error_picks_the_worse_rail_either_way(v1, v2, expect):
+    figs = rx.bench_function(receiver_case(v1=v1, v2=v2))
+    assert figs["rail_err_pct"] == pytest.approx(expect, abs=0.02)
+    assert figs["tank_fund_v"] == pytest.approx(1.8, rel=3e-3)
+
+
+def test_function_needs_the_logic_running():
+    case = receiver_case()
+    case["rstn"] = np.zeros_like(case["time"])
+    with pytest.raises(rx.MeasureError):
+        rx.bench_function(case)
+
+
+def test_settle_time_of_a_step_and_of_a_late_rail():
+    t = grid(8e-6, n=40000)
+    rail = np.where(t < 2.5e-6, 2.5, 3.0) + 0.02 * np.sin(W * t)
+    ts = rx.settle_time(t, rail, 3.0, 5.0, 0.0, t[-1])
+    assert 2.5e-6 - T0 <= ts <= 2.5e-6 + T0   # one-period means: within a period
+    late = np.where(t < 4.0e-6, 1.0, 1.2)
+    data = {"time": t, "vdc1": rail, "vdc2": late}
+    figs = rx.bench_recovery(data)
+    assert figs["t_reg_us"] == pytest.approx(figs["t2_us"])
+    assert 4.0 - 1e6 * T0 <= figs["t_reg_us"] <= 4.0 + 1e6 * T0
+    data = {"time": t, "vdc1": late * 2.5, "vdc2": rail * 0.4}
+    figs = rx.bench_recovery(data)                # the other rail late: order swapped
+    assert figs["t_reg_us"] == pytest.approx(figs["t1_us"])
+    assert 4.0 - 1e6 * T0 <= figs["t_reg_us"] <= 4.0 + 1e6 * T0
+
+
+def test_settle_time_refuses_a_run_that_ends_outside():
+    t = grid(4e-6)
+    with pytest.raises(rx.MeasureError):
+        rx.settle_time(t, np.full_like(t, 2.0), 3.0, 5.0, 0.0, t[-1])
+
+
+def test_mean_move_after_a_step():
+    t = grid(10e-6, n=60000)
+    y = 3.0 + np.where(t > 3e-6, -0.04, 0.0) + 0.1 * np.sin(W * t)
+    assert rx.mean_move_mv(t, y, 3e-6) == pytest.approx(40.0, abs=0.5)
+
+
+def test_xreg_takes_the_larger_move_of_each_rail():
+    t = grid(24e-6, n=120000)
+    v1 = 3.0 + np.where((t > 3e-6) & (t < 8e-6), -0.030, 0.0) \
+        + np.where(t > 8e-6, 0.010, 0.0)
+    v2 = 1.2 + np.where(t > 13e-6, 0.005, 0.0) + np.where(t > 18e-6, -0.020, 0.0)
+    data = {"time": t, "vdc1": v1, "vdc2": v2}
+    figs = rx.bench_xreg(data, steps2=(3e-6, 8e-6), steps1=(13e-6, 18e-6))
+    assert figs["dvdc1_mv"] == pytest.approx(40.0, abs=0.5)   # -30 then +40 mV
+    assert figs["dvdc2_mv"] == pytest.approx(20.0, abs=0.5)   # +5 then -20 mV
+
+
+def test_thresholds_rise_and_fall_not_swapped():
+    t = np.linspace(0, 4e-6, 4001)
+    rail = np.interp(t, [0, 2e-6, 4e-6], [2.8, 3.1, 2.8])
+    test = np.where(((t < 2e-6) & (rail > 3.0)) | ((t >= 2e-6) & (rail > 2.9)), 1.2, 0.0)
+    rise, fall, erise, efall = rx.thresholds(t, rail, test, (3.0, 2.9), (0, 4e-6))
+    assert rise == pytest.approx(3.0, abs=1e-3)
+    assert fall == pytest.approx(2.9, abs=1e-3)
+    assert erise == pytest.approx(0.0, abs=0.05) and efall == pytest.approx(0.0, abs=0.05)
+    _, _, erise, efall = rx.thresholds(t, rail, test, (2.9, 3.0), (0, 4e-6))
+    assert erise == pytest.approx(100 * 0.1 / 2.9, abs=0.05)
+    assert efall == pytest.approx(100 * 0.1 / 3.0, abs=0.05)
+
+
+def test_thresholds_refuse_chatter():
+    t = np.linspace(0, 4e-6, 4001)
+    rail = np.interp(t, [0, 2e-6, 4e-6], [2.8, 3.1, 2.8])
+    test = np.where(np.sin(W * t) > 0, 1.2, 0.0)
+    with pytest.raises(rx.MeasureError):
+        rx.thresholds(t, rail, test, (3.0, 2.9), (0, 4e-6))
+
+
+def test_load_reads_a_file_and_refuses_garbage(tmp_path):
+    case = receiver_case()
+    good = tmp_path / "rx.dat"
+    write(good, case)
+    assert rx.main(["rxmeas.py", "function", str(good)]) == 0
+    assert rx.main(["rxmeas.py", "function", str(tmp_path / "missing.dat")]) == 1
+    bad = tmp_path / "bad.dat"
+    text = good.read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 1)
+    bad.write_text("\n".join(text) + "\n")
+    assert rx.main(["rxmeas.py", "function", str(bad)]) == 1
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(good.read_text().splitlines()[:2000]) + "\n")
+    assert rx.main(["rxmeas.py", "function", str(short)]) == 1     # window outside the run
+    nohead = tmp_path / "nohead.dat"
+    nohead.write_text("\n".join(good.read_text().splitlines()[1:]) + "\n")
+    assert rx.main(["rxmeas.py", "function", str(nohead)]) == 1
+    assert rx.main(["rxmeas.py", "nobench", str(good)]) == 1
+
+
+def test_missing_vector_fails(tmp_path):
+    case = receiver_case()
+    del case["icoil"]
+    path = tmp_path / "rx.dat"
+    write(path, case)
+    assert rx.main(["rxmeas.py", "function", str(path)]) == 1
+
+
+def test_iq_sums_both_rails_and_refuses_a_reversed_sum():
+    t = grid(3e-6)
+    data = {"time": t, "iq1": np.full_like(t, 150e-6), "iq2": np.full_like(t, -20e-6)}
+    figs = rx.bench_iq(data)
+    assert figs["iq_ua"] == pytest.approx(130.0, abs=0.1)
+    assert figs["iq1_ua"] == pytest.approx(150.0, abs=0.1)
+    data = {"time": t, "iq1": np.full_like(t, -150e-6), "iq2": np.full_like(t, 20e-6)}
+    with pytest.raises(rx.MeasureError):
+        rx.bench_iq(data)
+
+
+def threshold_case(d1, d2):
+    """Ramps across rising and falling thresholds d1 = (rise, fall) of VDC1
+    in the first segment and d2 of VDC2 in the second."""
+    t = np.linspace(0, 18e-6, 18001)
+    v1 = np.interp(t, [0, 1e-6, 5e-6, 9e-6, 9.3e-6, 18e-6], [2.8, 2.8, 3.06, 2.8, 3.0, 3.0])
+    v2 = np.interp(t, [0, 9.5e-6, 9.7e-6, 10e-6, 14e-6, 18e-6], [1.2, 1.2, 1.1, 1.1, 1.24, 1.1])
+    up1 = (t < 5e-6) & (v1 > d1[0]) | (t >= 5e-6) & (t < 9e-6) & (v1 > d1[1])
+    up2 = (t >= 10e-6) & (t < 14e-6) & (v2 > d2[0]) | (t >= 14e-6) & (v2 > d2[1])
+    test = np.where(up1 | up2, 1.2, 0.0)
+    return {"time": t, "vdc1": v1, "vdc2": v2, "test": test}
+
+
+def test_thresholds_bench_finds_each_of_four_and_the_worst():
+    d = rx.THR_DESIGN
+    data = threshold_case(d["vdc1"], d["vdc2"])
+    figs = rx.bench_thresholds(data)
+    assert figs["vdc1_rise_v"] == pytest.approx(d["vdc1"][0], abs=2e-3)
+    assert figs["vdc2_fall_v"] == pytest.approx(d["vdc2"][1], abs=2e-3)
+    assert figs["thr_err_pct"] < 0.2
+    # VDC1's rising threshold 2% high, VDC2's falling 1% low: the worst is 2%
+    data = threshold_case((d["vdc1"][0] * 1.02, d["vdc1"][1]), (d["vdc2"][0], d["vdc2"][1] * 0.99))
+    assert rx.bench_thresholds(data)["thr_err_pct"] == pytest.approx(2.0, abs=0.1)
+    # the same errors on the other rail's thresholds: still 2%
+    data = threshold_case((d["vdc1"][0], d["vdc1"][1] * 0.99), (d["vdc2"][0] * 1.02, d["vdc2"][1]))
+    assert rx.bench_thresholds(data)["thr_err_pct"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_stress_bound_and_resets():
+    t = grid(9e-6, n=30000)
+    ac = 1.2 + 2.0 * np.sin(W * t)                   # -0.8 .. 3.2 V
+    v1 = np.full_like(t, 3.1)
+    v2 = np.full_like(t, 1.25)
+    vmax = np.maximum(ac, v1)
+    vmin = np.minimum(ac, 0)
+    rstn = np.where((t > 3e-6) & (t < 3.5e-6), 0.0, 1.2)    # one reset inside TM = 01
+    data = {"time": t, "ac": ac, "vdc1": v1, "vdc2": v2, "vmax": vmax, "vmin": vmin, "rstn": rstn}
+    figs = rx.bench_stress(data)
+    assert figs["vdev_max_v"] == pytest.approx(3.1 + 0.8, abs=0.01)
+    assert figs["vdc2_max_v"] == pytest.approx(1.25, abs=1e-6)
+    assert figs["fp_resets"] == 1
+    data["rstn"] = np.full_like(t, 1.2)
+    assert rx.bench_stress(data)["fp_resets"] == 0

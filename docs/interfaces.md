@@ -1,0 +1,57 @@
+# ALNOR block interfaces
+
+The conventions every block in ip/ keeps, so that blocks designed apart fit in
+ip/alnor.spice. Ports are in the order given; a file holds one `.subckt` of the
+file's name, hand-written, sg13_hv MOS unless a kit standard cell is named.
+
+## Nodes and levels
+| node | meaning | level |
+|---|---|---|
+| ac | coil node (hot end of the tank) | -0.3 V .. VDC1+0.3 V in every phase |
+| vdc1 | upper rail, 3.0 V target | 1.8 .. 3.3 V in operation |
+| vdc2 | lower rail and coil cold end, 1.2 V target | 1.08 .. 1.32 V band |
+| gnd | substrate and ground (node 0 at the top) | 0 |
+| vmax | max(ac, vdc1), n-well of SP and of the AC-side PMOS | |
+| vmin | min(ac, gnd), off-gate rail of SN | |
+| vref | 0.6 V reference from the bench, through a real source resistance | gate loads only |
+| ib_* | bias: 5 uA sourced INTO the consumer's ib pin from VDC1 by the bias block's PMOS mirror; the consumer sinks it in a diode-connected sg13_hv_nmos to gnd and mirrors it | |
+
+Logic-level signals (from or to the controller, which runs on VDC2):
+| signal | from | to | level, sense |
+|---|---|---|---|
+| clk | clkrec | ctrl | 0..VDC2; high while AC > VDC2 |
+| vfb1, vfb2 | regcmp (one per rail) | ctrl | 0..VDC2; high while the rail is ABOVE its threshold (rail full) |
+| en_p, en_n | ctrl (stdcell buffer on VDC2) | acmp_p, acmp_n | 0..VDC2; high = the active diode may conduct; low = clamp mode |
+| s_ovp | ctrl (buffer) | ovp | 0..VDC2; high = tank shunt on (P4, freewheel) |
+| fp_req | ctrl (buffer) | startup | 0..VDC2; high = request forced passive |
+| fp_n | startup | sw_p, sw_n, ovp | 0..VDC1; low or unpowered = passive doubling (switches as diodes, shunt off) |
+| rstn | startup | ctrl | 0..VDC2; low = controller in reset; from the rail detector alone |
+| tm1, tm0, test | pins | ctrl | 0..VDC2 |
+
+## Modes
+- Clamp mode: an active diode whose enable is low still conducts, with its
+  threshold moved about 0.3 V beyond its rail (SN only below AC = -0.3 V, SP
+  only above VDC1 + 0.3 V), so the disabled half-cycle is limited.
+- Passive (fp_n low): SP's gate at VDC1, SN's gate at GND (diode-connected
+  switches), tank shunt off. The VDC2 clamp and AC clamp of ovp work without
+  the logic.
+
+## Blocks
+| cell | ports |
+|---|---|
+| sw_p | ac vdc1 vmax vdc2 gnd in_p fp_n |
+| sw_n | ac gnd vmin vdc1 vdc2 in_n fp_n |
+| acmp_p | ac vdc1 vmax vdc2 gnd en_p ib out_p |
+| acmp_n | ac gnd vmin vdc1 vdc2 en_n ib out_n |
+| vmax_sel | ac vdc1 vmax |
+| vmin_sel | ac gnd vmin |
+| regcmp | vfb vref vdd vdd2 vss ib out |
+| clkrec | ac vdc2 vdd gnd ib clk |
+| startup | vdc1 vdc2 gnd fp_req fp_n rstn |
+| ovp | ac vdc1 vdc2 gnd vref s_ovp fp_n |
+| bias | vdd gnd ib_ap ib_an ib_r1 ib_r2 ib_ck |
+| core | ac vdc1 vdc2 gnd vmax vmin en_p en_n fp_n ib_ap ib_an |
+| alnor | ac vdc1 vdc2 gnd vref tm1 tm0 test vdc1q vdc2q |
+
+The levels of in_p / out_p and in_n / out_n are internal to the core and are
+stated in acmp_p.spice and acmp_n.spice.
