@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# sweep.sh - runs the idealised PPFM study (ppfm_ideal.spice) over the cases
+# of the design notes' trade study; one line per case.  Needs ngspice.
+# Usage: model/study/sweep.sh [outdir]   (default /tmp/alnor_study)
+set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+out=${1:-/tmp/alnor_study}
+mkdir -p "$out"
+cp "$here/ppfm_ideal.spice" "$out/"
+cp "$here/../../bench/link.spice" "$out/"
+cd "$out"
+sed -i 's#\.\./\.\./bench/link.spice#link.spice#' ppfm_ideal.spice
+run() {   # run NAME PARAMS...
+  local name=$1; shift
+  local deck=case_$name.spice
+  cp ppfm_ideal.spice "$deck"
+  for kv in "$@"; do
+    local k=${kv%%=*} v=${kv#*=}
+    sed -i -E "s/^(\.param(.* )?)$k=[^ ]+/\1$k=$v/" "$deck"
+  done
+  ngspice -b "$deck" > "$name.log" 2>&1 || { echo "$name: ngspice failed"; return 1; }
+  printf '%-28s %s\n' "$name $*" "$(grep -E '^(m1|m2|mn2|mx2|pce|fp4|acmin|acmax) ' "$name.log" | awk '{printf "%s=%.3f ", $1, $3}')"
+}
+run no_p4        p4=0
+for r in 1 5 10 20 40 80; do
+  for v in 2.0 2.2 2.4; do run "rsh${r}_vin$v" rsh=$r vin=$v; done
+done
+for th in 2.93 3.0 3.05 3.1 3.15; do run "th1_$th" th1=$th; done
