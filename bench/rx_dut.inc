@@ -6,6 +6,11 @@
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/alnor.spice
 .include $ROOT/ip/ctrl_io.spice
+* the controller's output buffers are the kit's sg13g2 cells (transistors)
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the controller's gate netlist, built by `make build` (rtl/build.sh); the
+* delay is its clock-to-output estimate (ip/ctrl_io.spice)
+.model ctrl_cosim d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"] delay=0.2n)
 Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
