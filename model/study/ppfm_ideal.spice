@@ -9,7 +9,7 @@ ALNOR PPFM trade study - idealised receiver (NOT the product)
 * coff (clamp-mode offset, V), p4 (1: P4 on when both rails are full).
 * Run: model/study/sweep.sh (prints one line per case).
 .include ../../bench/link.spice
-.param vin=2.2 il1=2e-3 il2=2.5e-3 th1=3.1 th2=1.14 rsh=10 coff=0.3 p4=1
+.param vin=2.2 il1=2e-3 il2=2.5e-3 th1=3.05 th2=1.16 rsh=15 coff=0.3 p4=1
 Xl acl vdc2 link vin={vin} crx=510.8p
 Vic acl ac 0
 Crx ac vdc2 510.8p
@@ -57,6 +57,8 @@ Aad3 [zerv] [zero] adcb
 Adac [denp denn dsovp] [enp enn sovp] dacb
 .model dacb dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
 .ic v(vdc1)=3.0 v(vdc2)=1.2
+* output power into the two load resistors
+Bpo po 0 V = v(vdc1)*v(vdc1)*il1/3 + v(vdc2)*v(vdc2)*il2/1.2
 .control
 set num_threads=1
 tran 0.05n 8u 0 0.1n uic
@@ -69,8 +71,7 @@ meas tran acmin min v(ac) from=4u to=8u
 meas tran acmax max v(ac) from=4u to=8u
 let pin = (v(ac)-v(vdc2))*i(vic)
 meas tran pinm avg pin from=4u to=7.9823u
-let po = v(vdc1)*v(vdc1)/1500 + v(vdc2)*v(vdc2)/480
-meas tran pom avg po from=4u to=7.9823u
+meas tran pom avg v(po) from=4u to=7.9823u
 let pce = pom/pinm*100
 echo "pce = $&pce"
 meas tran fp4 avg v(sovp) from=4u to=7.9823u

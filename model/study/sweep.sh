@@ -21,8 +21,15 @@ run() {   # run NAME PARAMS...
   ngspice -b "$deck" > "$name.log" 2>&1 || { echo "$name: ngspice failed"; return 1; }
   printf '%-28s %s\n' "$name $*" "$(grep -E '^(m1|m2|mn2|mx2|pce|fp4|acmin|acmax) ' "$name.log" | awk '{printf "%s=%.3f ", $1, $3}')"
 }
+# defaults: VIN 2.2, full load, th1 3.05, th2 1.16, rsh 15 ohm, coff 0.3 V, P4 on
+run base
 run no_p4        p4=0
-for r in 1 5 10 20 40 80; do
-  for v in 2.0 2.2 2.4; do run "rsh${r}_vin$v" rsh=$r vin=$v; done
+run coff0.04     coff=0.04
+for c in 0.1 0.2; do run "coff$c" coff=$c; done
+for r in 1 5 15 40 80; do
+  for v in 2.0 2.4; do run "rsh${r}_vin$v" rsh=$r vin=$v; done
 done
 for th in 2.93 3.0 3.05 3.1 3.15; do run "th1_$th" th1=$th; done
+run light_both   il1=0.5e-3 il2=0.5e-3
+run light_vdc2   il2=0.5e-3
+run light_vdc1   il1=0.5e-3
