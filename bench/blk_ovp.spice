@@ -16,6 +16,17 @@ ALNOR ovp block bench: VDC2 clamp, tank shunt, fp_n gating, AC clamp, idle
 *  VDC2), roff_fpn_kohm (s_ovp high but fp_n low), vac_trip / vac_rel (VDC1
 *  where the AC clamp turns the tank shunt on / off), idle_ua (X2 from VDC1
 *  and VDC2, s_ovp low).
+*  X3 (SN-like charge pulses): VDC1 = 3.0 V; VDC2 carries CL2 (2 nF
+*     cap_cmim) and a 0.5 mA light load (2.4 kohm); a bench current source
+*     with a 100 kohm Norton impedance and 2 ohm in series gives 40 mA for
+*     10 ns (2 ns edges) every 73.75 ns (0.4 nC, 0.2 V on CL2: SN's charge
+*     in forced passive), 5.4 mA mean (a); from 8 us 48 mA pulses plus
+*     4.5 mA DC, 11 mA mean (b: forced passive at VIN 2.4, light loads).
+*     s_ovp low, fp_n low (passive: only the clamps act).
+*  vdc2_pk_a, vdc2_pk_b (V, highest VDC2 in 2-8 us and 10-32 us), vdc2_pk
+*  (the larger), vdc2_min_b (lowest VDC2 in 10-32 us, undershoot of the
+*  clamp), leak_ua (X1's clamp current in uA where VDC2 passes 1.26 V on
+*  its slow ramp; includes the clamp's own bias drawn from VDC2).
 Vr vrs 0 {vref}
 Rr vrs vrefn 1k
 * ---- X1 ----
@@ -40,7 +51,17 @@ Rfp sfp fpn 1k
 Vac sac 0 pwl(0 1.2 2.5u 1.2 2.51u 1.3 3u 1.3 3.01u 1.1 3.5u 1.1 3.51u 1.2 4.5u 1.2 4.51u 1.3 5u 1.3 5.01u 1.2 32u 1.2)
 Vacm sac acb 0
 Xo2 acb vb1x vb2x 0 vrefn sovp fpn ovp
-.tran 10n 32u
+* ---- X3 ----
+Vc1 vc1 0 3.0
+Ipa 0 pa pulse(0 40m 300n 2n 2n 8n 73.75n)
+Ipb 0 pa pulse(0 8m 8000n 2n 2n 8n 73.75n)
+Ipc 0 pa pwl(0 0 8000n 0 8010n 4.5m)
+Rpa pa 0 100k
+Rps pa v3 2
+XCL3 v3 0 cap_cmim w=1155u l=1155u
+RL3 v3 0 2.4k
+Xo3 v3 vc1 v3 0 vrefn 0 0 ovp
+.tran 0.2n 32u
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -71,5 +92,16 @@ echo "roff_fpn_kohm = $&roff"
 echo "vac_trip = $&vac_trip"
 echo "vac_rel = $&vac_rel"
 echo "idle_ua = $&idle"
+meas tran vdc2_pk_a max v(v3) from=2u to=8u
+meas tran vdc2_pk_b max v(v3) from=10u to=32u
+meas tran vdc2_min_b min v(v3) from=10u to=32u
+meas tran leak_a find i(vx2) when v(v2a)=1.26 rise=1
+let vdc2_pk = max(vdc2_pk_a, vdc2_pk_b)
+let leak_ua = leak_a*1e6
+echo "vdc2_pk_a = $&vdc2_pk_a"
+echo "vdc2_pk_b = $&vdc2_pk_b"
+echo "vdc2_pk = $&vdc2_pk"
+echo "vdc2_min_b = $&vdc2_min_b"
+echo "leak_ua = $&leak_ua"
 .endc
 .end

@@ -1,4 +1,4 @@
-core_diode - ALNOR power core as an open-loop active doubler (en_p = en_n = fp_n high)
+core_diode - ALNOR power core as an open-loop active doubler (fp_n high; en_p, en_n by parameter)
 * The core with vmax_sel, vmin_sel, C_RX, CL1, CL2 and the coil at VIN {vdd}.
 * The rails are held near 3.0 V / 1.2 V by the full-load resistors plus bench
 * DC sources through 20 ohm (stiff enough to hold
@@ -8,11 +8,18 @@ core_diode - ALNOR power core as an open-loop active doubler (en_p = en_n = fp_n
 *   core.i_rev_sp_pct  reverse charge through SP / forward charge, per period
 *   core.i_rev_sn_pct  same for SN
 *   core.ac_min_v, core.ac_max_v, core.pce_pct, core.t_on_ns (SP on-time)
+*   core.ac_over_p_v   max of AC - VDC1 (SP side overshoot)
+*   core.q_sn_nc, core.q_sp_nc  net charge per period through SN (from GND
+*                      into AC) and SP (into VDC1), nC
+* Parameters enp, enn (1 = enable high, 0 = low: clamp mode); the enables
+* follow VDC2 through bench VCVSs (the controller's buffers run on VDC2).
+* Hand runs of the four cases: enp=enn=1, enn=0, enp=0, both 0.
 * SP's current is taken at the core's vdc1 pin while AC > VDC1 - 0.2 V, SN's
 * at the core's ac pin while AC < 0.2 V (windows around each conduction; the
 * comparators' supply and the junctions' displacement currents inside the
 * window count as reverse: slightly pessimistic).
 Vpar pv 0 {vdd}
+.param enp=1 enn=1
 * coil and EMF; Vic measures the coil current into AC
 Xlink acl vdc2 link vin={vdd} crx=510.8p
 Vic acl ac 0
@@ -34,9 +41,9 @@ Vs1 s1 0 3.0
 Rs1 s1 vdc1 20
 Vs2 s2 0 1.2
 Rs2 s2 vdc2 20
-* control levels through bench resistors (real edges not needed: static)
-Ren1 vdc2 en_p 1k
-Ren2 vdc2 en_n 1k
+* control levels (static; real edges not needed): VDC2 times enp / enn
+Een1 en_p 0 vdc2 0 {enp}
+Een2 en_n 0 vdc2 0 {enn}
 Rfp vdc1 fp_n 1k
 * bias: 5 uA into each ib pin from VDC1 through 10 kohm
 Iap vdc1 xap 5u
@@ -69,6 +76,10 @@ meas tran q_spf integ spf from=$&t1 to=$&t2
 meas tran q_spr integ spr from=$&t1 to=$&t2
 meas tran q_snf integ snf from=$&t1 to=$&t2
 meas tran q_snr integ snr from=$&t1 to=$&t2
+let acop = v(ac) - v(vdc1)
+meas tran ac_op max acop from=$&t1 to=$&t2
+meas tran q_sp integ isp from=$&t1 to=$&t2
+meas tran q_sn integ isn from=$&t1 to=$&t2
 * powers: into the rectifier at the coil node, into the loads, from the bench
 let pin = (v(ac) - v(vdc2)) * i(Vic)
 let pl = v(vdc1)*v(vdc1)/1.5k + v(vdc2)*v(vdc2)/480
@@ -84,6 +95,8 @@ let rev_sn = 100*q_snr/q_snf
 let pce = 100*(e_l - e_b)/e_in
 let ton = t_onp/4*1e9
 let pinmw = e_in/(t2-t1)*1e3
+let qsp = q_sp/4*1e9
+let qsn = q_sn/4*1e9
 echo "core.i_rev_sp_pct = $&rev_sp"
 echo "core.i_rev_sn_pct = $&rev_sn"
 echo "core.ac_min_v = $&ac_min"
@@ -91,5 +104,8 @@ echo "core.ac_max_v = $&ac_max"
 echo "core.pce_pct = $&pce"
 echo "core.t_on_ns = $&ton"
 echo "core.p_in_mw = $&pinmw"
+echo "core.ac_over_p_v = $&ac_op"
+echo "core.q_sn_nc = $&qsn"
+echo "core.q_sp_nc = $&qsp"
 .endc
 .end

@@ -15,4 +15,7 @@ Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
 Rtest test 0 100k
+* the controller starts in reset, as after a real power-up (its flops hold
+* no state at t = 0): the start-up detector then releases it
+.ic v(xdut.rstn)=0
 .options method=gear reltol=1e-4

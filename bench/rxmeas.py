@@ -283,6 +283,19 @@ def bench_thresholds(data):
     }
 
 
+def bench_divthr(data):
+    """The same four thresholds at block level: comparator 1's output over
+    VDC1's ramp, comparator 2's over VDC2's (bench/divthr.spice)."""
+    t = need(data, "time")
+    r1 = thresholds(t, need(data, "vdc1"), need(data, "o1"), THR_DESIGN["vdc1"], DIV_SEGMENTS[0])
+    r2 = thresholds(t, need(data, "vdc2"), need(data, "o2"), THR_DESIGN["vdc2"], DIV_SEGMENTS[1])
+    return {
+        "vdc1_rise_v": r1[0], "vdc1_fall_v": r1[1],
+        "vdc2_rise_v": r2[0], "vdc2_fall_v": r2[1],
+        "thr_err_pct": worst(r1[2], r1[3], r2[2], r2[3]),
+    }
+
+
 def count_falls(t, y, level, seg):
     sel = (t >= seg[0]) & (t <= seg[1])
     _, down = crossings(t[sel], y[sel], level)
@@ -314,6 +327,7 @@ FIGURE_BENCHES = {
     "iq": bench_iq,
     "thresholds": bench_thresholds,
     "stress": bench_stress,
+    "divthr": bench_divthr,
 }
 
 
@@ -344,11 +358,13 @@ XREG_STEPS2 = (3.0e-6, 13.0e-6)      # VDC2's load 0.5 -> 2.5 mA, and back
 XREG_STEPS1 = (8.0e-6, 18.0e-6)      # VDC1's load 2 -> 0.5 mA, and back
 
 # The thresholds deck's segments: TM = 10 ramps VDC1, TM = 11 ramps VDC2.
-THR_SEGMENTS = ((1.0e-6, 9.0e-6), (10.0e-6, 18.0e-6))
+THR_SEGMENTS = ((1.0e-6, 5.0e-6), (6.0e-6, 10.0e-6))
 # Design values (rising, falling) at the rail, from the nominal divider ratios,
 # VREF = 0.6 V and the hysteresis network (ip/div1.spice, ip/div2.spice,
 # ip/regcmp.spice state their derivation).
-THR_DESIGN = {"vdc1": (2.95, 2.91), "vdc2": (1.17, 1.15)}
+THR_DESIGN = {"vdc1": (3.0755, 3.0296), "vdc2": (1.1683, 1.1513)}
+# The divthr deck's segments: VDC1's ramp, then VDC2's.
+DIV_SEGMENTS = ((0.5e-6, 40.0e-6), (40.5e-6, 80.0e-6))
 # The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.5 to 5 us.
 STRESS_FROM = 0.2e-6
 STRESS_TM01 = (2.6e-6, 5.0e-6)

@@ -103,5 +103,5 @@ XD2P gtk gpb vdc1 vdc1 sg13_hv_pmos w=40u l=0.4u ng=4
 XMGD gtk gpb gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XRGT gtk gnd gnd rhigh w=1u l=1411u
 * the tank shunt, 50 fingers
-XMTK ac gtk vdc2 gnd sg13_hv_nmos w=500u l=0.45u ng=50
+XMTK ac gtk vdc2 gnd sg13_hv_nmos w=200u l=0.45u ng=20
 .ends ovp

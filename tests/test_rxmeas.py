@@ -214,11 +214,11 @@ def test_iq_sums_both_rails_and_refuses_a_reversed_sum():
 def threshold_case(d1, d2):
     """Ramps across rising and falling thresholds d1 = (rise, fall) of VDC1
     in the first segment and d2 of VDC2 in the second."""
-    t = np.linspace(0, 18e-6, 18001)
-    v1 = np.interp(t, [0, 1e-6, 5e-6, 9e-6, 9.3e-6, 18e-6], [2.8, 2.8, 3.06, 2.8, 3.0, 3.0])
-    v2 = np.interp(t, [0, 9.5e-6, 9.7e-6, 10e-6, 14e-6, 18e-6], [1.2, 1.2, 1.1, 1.1, 1.24, 1.1])
-    up1 = (t < 5e-6) & (v1 > d1[0]) | (t >= 5e-6) & (t < 9e-6) & (v1 > d1[1])
-    up2 = (t >= 10e-6) & (t < 14e-6) & (v2 > d2[0]) | (t >= 14e-6) & (v2 > d2[1])
+    t = np.linspace(0, 10e-6, 10001)
+    v1 = np.interp(t, [0, 1e-6, 3e-6, 5e-6, 5.3e-6, 10e-6], [2.90, 2.90, 3.20, 2.90, 3.0, 3.0])
+    v2 = np.interp(t, [0, 5.5e-6, 5.7e-6, 6e-6, 8e-6, 10e-6], [1.2, 1.2, 1.1, 1.1, 1.24, 1.1])
+    up1 = (t < 3e-6) & (v1 > d1[0]) | (t >= 3e-6) & (t < 5e-6) & (v1 > d1[1])
+    up2 = (t >= 6e-6) & (t < 8e-6) & (v2 > d2[0]) | (t >= 8e-6) & (v2 > d2[1])
     test = np.where(up1 | up2, 1.2, 0.0)
     return {"time": t, "vdc1": v1, "vdc2": v2, "test": test}
 
@@ -253,3 +253,20 @@ def test_stress_bound_and_resets():
     assert figs["fp_resets"] == 1
     data["rstn"] = np.full_like(t, 1.2)
     assert rx.bench_stress(data)["fp_resets"] == 0
+
+
+def test_divthr_reads_each_comparator_on_its_own_rail():
+    d = rx.THR_DESIGN
+    t = np.linspace(0, 80e-6, 16001)
+    v1 = np.interp(t, [0, 20e-6, 40e-6, 40.01e-6, 80e-6], [2.95, 3.15, 2.95, 3.0, 3.0])
+    v2 = np.interp(t, [0, 40e-6, 40.01e-6, 60e-6, 80e-6], [1.2, 1.2, 1.10, 1.22, 1.10])
+    o1 = np.where((t < 20e-6) & (v1 > d["vdc1"][0]) | (t >= 20e-6) & (v1 > d["vdc1"][1]), 1.2, 0.0)
+    # comparator 2: its falling threshold 1.5 % low, the worst of the four
+    o2 = np.where((t < 60e-6) & (v2 > d["vdc2"][0]) | (t >= 60e-6) & (v2 > d["vdc2"][1] * 0.985), 1.2, 0.0)
+    data = {"time": t, "vdc1": v1, "vdc2": v2, "o1": o1, "o2": o2}
+    figs = rx.bench_divthr(data)
+    assert figs["vdc1_rise_v"] == pytest.approx(d["vdc1"][0], abs=2e-3)
+    assert figs["thr_err_pct"] == pytest.approx(1.5, abs=0.1)
+    data["o1"], data["o2"] = o2, o1          # outputs swapped: no single crossing pair where expected
+    with pytest.raises(rx.MeasureError):
+        rx.bench_divthr(data)
