@@ -38,7 +38,7 @@ test-py:
 	$(PYTHON) -m pytest -q tests
 
 test-logic: $(CTRL_VVP)
-	bash rtl/tb/run.sh
+	sh rtl/tb/run.sh --strict
 
 sim: build
 	signoff sim signoff/alnor.toml $(BENCH) --corner $(CORNER)

@@ -296,6 +296,31 @@ def bench_divthr(data):
     }
 
 
+def bench_bias(data):
+    """Self-biased reference start-up: from its rail at 90 % of BIAS_RAIL to
+    the output current staying within 10 % of its final value (the mean over
+    the last 2 us); 0 when it is there before the rail is."""
+    t = need(data, "time")
+    rail, iout, itot = need(data, "rail"), need(data, "iout"), need(data, "itot")
+    up, _ = crossings(t, rail, 0.9 * BIAS_RAIL)
+    if not up:
+        raise MeasureError("the rail never reached 90 %")
+    t90 = up[0]
+    final = mean(t, iout, t[-1] - 2e-6, t[-1])
+    if not final > 0:
+        raise MeasureError(f"no output current ({final:g} A)")
+    bad = np.abs(iout - final) > 0.1 * final
+    if bad[-1]:
+        raise MeasureError("the current is not settled at the end of the run")
+    t_last = float(t[np.nonzero(bad)[0][-1] + 1]) if bad.any() else float(t[0])
+    total = mean(t, itot, t[-1] - 2e-6, t[-1])
+    return {
+        "start_us": 1e6 * max(0.0, t_last - t90),
+        "ib_ua": 1e6 * final,
+        "idd_ua": 1e6 * (total - 5 * final),
+    }
+
+
 def count_falls(t, y, level, seg):
     sel = (t >= seg[0]) & (t <= seg[1])
     _, down = crossings(t[sel], y[sel], level)
@@ -328,6 +353,7 @@ FIGURE_BENCHES = {
     "thresholds": bench_thresholds,
     "stress": bench_stress,
     "divthr": bench_divthr,
+    "bias": bench_bias,
 }
 
 
@@ -363,6 +389,8 @@ THR_SEGMENTS = ((1.0e-6, 5.0e-6), (6.0e-6, 10.0e-6))
 # VREF = 0.6 V and the hysteresis network (ip/div1.spice, ip/div2.spice,
 # ip/regcmp.spice state their derivation).
 THR_DESIGN = {"vdc1": (3.0755, 3.0296), "vdc2": (1.1683, 1.1513)}
+# The bias deck's rail (VDC1's target, ramped 0 -> 3.0 V in 1 us).
+BIAS_RAIL = 3.0
 # The divthr deck's segments: VDC1's ramp, then VDC2's.
 DIV_SEGMENTS = ((0.5e-6, 40.0e-6), (40.5e-6, 80.0e-6))
 # The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.5 to 5 us.

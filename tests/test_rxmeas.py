@@ -270,3 +270,29 @@ def test_divthr_reads_each_comparator_on_its_own_rail():
     data["o1"], data["o2"] = o2, o1          # outputs swapped: no single crossing pair where expected
     with pytest.raises(rx.MeasureError):
         rx.bench_divthr(data)
+
+
+def bias_case(t_settle, final=5e-6):
+    t = np.linspace(0, 10e-6, 5001)
+    rail = np.interp(t, [0, 0.1e-6, 1.1e-6, 10e-6], [0, 0, 3.0, 3.0])
+    iout = np.where(t < t_settle, final * 0.3, final)
+    itot = 5 * iout + 10e-6
+    return {"time": t, "rail": rail, "iout": iout, "itot": itot}
+
+
+def test_bias_start_time_from_90_percent():
+    t90 = 0.1e-6 + 0.9e-6                     # the ramp reaches 2.7 V at 1.0 us
+    figs = rx.bench_bias(bias_case(2.5e-6))
+    assert figs["start_us"] == pytest.approx(1e6 * (2.5e-6 - t90), abs=0.01)
+    assert figs["ib_ua"] == pytest.approx(5.0, abs=1e-3)
+    assert figs["idd_ua"] == pytest.approx(10.0, abs=1e-3)
+    assert rx.bench_bias(bias_case(0.5e-6))["start_us"] == 0.0   # settled before the rail
+
+
+def test_bias_refuses_no_current_and_no_settling():
+    with pytest.raises(rx.MeasureError):
+        rx.bench_bias(bias_case(2.5e-6, final=0.0))
+    case = bias_case(2.5e-6)
+    case["iout"] = case["iout"] * (1 + 0.5 * (case["time"] > 9.5e-6))
+    with pytest.raises(rx.MeasureError):
+        rx.bench_bias(case)
