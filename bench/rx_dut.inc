@@ -18,4 +18,7 @@ Rtest test 0 100k
 * the controller starts in reset, as after a real power-up (its flops hold
 * no state at t = 0): the start-up detector then releases it
 .ic v(xdut.rstn)=0
-.options method=gear reltol=1e-4
+* gear with reltol 1e-3 and a 0.5 ns step limit: the end state of a 0.2 us
+* receiver run agreed with reltol 1e-4 and a 0.25 ns limit within 1 mV, in
+* 60 % of the time (hand runs at tt)
+.options method=gear reltol=1e-3

@@ -4,7 +4,7 @@
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn)
-tran 0.1n 3.05u 0 0.25n
+tran 0.1n 3.05u 0 0.5n
 let vdc1 = v(vdc1)
 let vdc2 = v(vdc2)
 let ac = v(ac)

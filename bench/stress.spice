@@ -24,7 +24,7 @@ BL2 vdc2 0 I = v(vdc2)*v(s)/600
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) v(xdut.vmax) v(xdut.vmin) v(xdut.rstn) v(xdut.fp_n)
-tran 0.1n 9u 0 0.25n
+tran 0.1n 9u 0 0.5n
 let vdc1 = v(vdc1)
 let vdc2 = v(vdc2)
 let ac = v(ac)

@@ -24,7 +24,7 @@ BL2 vdc2 0 I = v(vdc2)*v(s2)/600
 .control
 set num_threads=1
 save v(vdc1) v(vdc2)
-tran 0.1n 23.05u 0 0.25n
+tran 0.1n 23.05u 0 0.5n
 let vdc1 = v(vdc1)
 let vdc2 = v(vdc2)
 set wr_singlescale

@@ -11,38 +11,44 @@
 *     s_ovp reaches VDC1 levels through a cross-coupled level shifter (no
 *     static current). Gate pulled to ground by MGD and by a 2 Mohm rhigh
 *     when unpowered.
-* (2) VDC2 clamp: a compensated divider of VDC2 (ratio 0.4651, clamp at
-*     1.29 V = VREF/0.4651) against vref in a PMOS-pair amplifier that drives
-*     the shunt MSH (VDC2 to GND, 600u/0.45u, 11 mA at about Vgs 0.95 V).
-*     CC (3 pF, VDC2 to the gate) is a fast feed-forward path: the gate
-*     follows VDC2 spikes at once (single-pole loop set by MSH's gm and the
-*     2 nF CL2), while the amplifier sets the DC level (dominant, slow path).
-*     Budget to 1.32 V at 11 mA: 1.29 V + gain error (< 5 mV) + offset
-*     (3 sigma 13 mV at the rail).
+* (2) VDC2 clamp and shunt regulator: a compensated divider of VDC2 (ratio
+*     0.4876, set point 1.23 V mean = VREF/0.4876) against vref in an OTA
+*     that drives the shunt MSH (VDC2 to GND, 600u/0.45u, 11 mA at about
+*     Vgs 0.95 V). CC (3 pF, VDC2 to the gate) is a fast feed-forward path:
+*     the gate follows VDC2 spikes at once, while the OTA sets the level.
+*     The set point is 1.23 V, not the 1.30 V first planned: in the whole
+*     receiver SN's half-cycle brings more charge than VDC2's loads take
+*     (the tank and the coil's zero-mean voltage set it, not SN; docs/notes.md)
+*     and the VDC2 window cannot stop it, so this regulator carries the
+*     difference in steady state (run function tt, schematic: VDC2 mean
+*     1.33 V with the set point at 1.29 V and a 1.5 uA OTA that settled in
+*     microseconds). OTA branches at 6 uA (was 1.5) so that it follows
+*     within about 0.3 us.
 * (3) AC clamp: AC peaks at VDC1 plus SP's drop, so it is held near 3.5 V by
 *     keeping VDC1 below 3.25 V: a VDC1 divider against vref trips at 3.25 V
 *     (releases at 3.20 V, hysteresis by MSWA shorting RSA while idle) and
 *     shorts the tank (sheds the surplus in forced passive). It acts without
 *     the logic and regardless of fp_n; it never trips in regulation.
 * Self-biased (no ib): MBP diode and RBIAS (2 Mohm) give about 1 uA at VDC1 3 V.
-* Idle current (tt): bias 1 + clamp amp 6 (tail 3, two output branches at
-* 1.5) + dividers 1.1 + 1.0 + AC comparator 2: see blk_ovp idle_ua.
+* Idle current (tt, estimate): bias 1 + clamp OTA 24 (tail 12, two output
+* branches at 6) + dividers 1.1 + 1.0 + AC comparator 2, about 29 uA.
 .subckt ovp ac vdc1 vdc2 gnd vref s_ovp fp_n
 * ---- bias ----
 XMBP pbo pbo vdc1 vdc1 sg13_hv_pmos w=1u l=2u
 XRBIAS pbo gnd gnd rhigh w=1u l=1411u
 * ---- (2) VDC2 clamp ----
-* divider 0.642 / 0.558 Mohm, ratio 0.4651; compensation C_top/C_bot = 0.869
-XRT2 vdc2 fbo gnd rhigh w=1u l=453u
-XRB2 fbo gnd gnd rhigh w=1u l=394u
-XCT2 vdc2 fbo cap_cmim w=17.3u l=17.3u
+* divider 0.615 / 0.585 Mohm, ratio 413/847 = 0.4876; compensation
+* C_top/C_bot = R_bot/R_top = 0.952
+XRT2 vdc2 fbo gnd rhigh w=1u l=434u
+XRB2 fbo gnd gnd rhigh w=1u l=413u
+XCT2 vdc2 fbo cap_cmim w=17.75u l=17.75u
 XCB2 fbo gnd cap_cmim w=18.2u l=18.2u
 * amplifier: symmetrical OTA so that the gate can swing up to VDC1 (a
 * PMOS-pair output at a 0.6 V input tops out near 1.2 V, too low for 11 mA).
-* tail 3 uA, PMOS pair 10u/1u (low offset), NMOS diodes A3/A4; A4's current
+* tail 12 uA, PMOS pair 10u/1u (low offset), NMOS diodes A3/A4; A4's current
 * reaches gsh through A5 and the PMOS mirror A6/A7 (pull-up), A3's through A8
-* (pull-down): fbo above vref -> gsh up. 1.5 uA a branch.
-XT1 t1 pbo vdc1 vdc1 sg13_hv_pmos w=3u l=2u
+* (pull-down): fbo above vref -> gsh up. 6 uA a branch.
+XT1 t1 pbo vdc1 vdc1 sg13_hv_pmos w=12u l=2u
 XA1 am1 fbo t1 t1 sg13_hv_pmos w=10u l=1u
 XA2 am2 vref t1 t1 sg13_hv_pmos w=10u l=1u
 XA3 am1 am1 gnd gnd sg13_hv_nmos w=2u l=2u

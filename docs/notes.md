@@ -1,0 +1,163 @@
+# ALNOR design notes
+
+Each figure names the run that made it: **hand** (a computation from the
+specification's figures), **study** (the idealised study deck
+`model/study/ppfm_ideal.spice`, run by `model/study/sweep.sh`: ideal
+switches, near-ideal diodes and XSPICE flip-flops, not the product),
+**block** (a block bench on the schematic, `bench/blk_*.spice` or
+`bench/core_diode.spice`, hand run at tt) or **receiver** (a whole-receiver
+deck on the schematic through `signoff sim signoff/alnor.toml BENCH --corner
+tt`). Nothing here is from an extracted layout: no layout exists yet.
+
+## 1. Link and loss budget at VIN = 2.0 V (design review R1)
+
+Hand, from the specification's coil (270 nH, 0.767 ohm, C_RX 510.8 pF,
+13.56 MHz) and its EMF definition (bench/link.spice): seen from the coil
+node the link is a source of Voc behind Zth = 688 - 46j ohm.
+
+| VIN | EMF | Voc | P at a 1.70 V fundamental | 1.80 V | 1.91 V |
+|---|---|---|---|---|---|
+| 2.0 V | 0.395 V | 11.8 V | 12.5 mW | 13.1 mW | 13.8 mW |
+| 2.2 V | 0.435 V | 13.0 V | 14.0 mW | 14.7 mW | 15.4 mW |
+| 2.4 V | 0.475 V | 14.2 V | 15.5 mW | 16.2 mW | 17.1 mW |
+
+(P = V1 (Voc - V1) / (2 Re Zth), the fundamental in phase with Voc.) At VIN
+2.0 V and full load (9 mW out) the loss budget is 3.5 to 4.1 mW (PCE 69 to
+72 %); at VIN 2.4 V, 4.5 to 6 mW of surplus must be shed. First receiver run
+(receiver, function tt, VIN 2.2): input power 12.9 mW at a tank fundamental
+of 1.66 V, 9.3 mW out.
+
+## 2. The VDC2 band (R5, second review case 1)
+
+Hand: at full load CL2 (2 nF) loses (I_L1 + I_L2)/C2 = 2.25 V/us, 166 mV a
+carrier period; one SN conduction brings 0.33 to 0.48 nC, a 0.17 to 0.24 V
+step. The within-period swing is therefore at least 0.17 V, and a period
+without SN charge adds another 0.17 V of droop.
+
+Receiver (function tt, VIN 2.2, full load, first cut): VDC2 swings 1.21 to
+1.41 V within a period while its mean is 1.31 to 1.33 V, and falls to 1.04 V
+after a P4 entry. Study (base case, th1 3.05 V, 15 ohm shunt): VDC2 from
+0.97 to 1.39 V. Both break the planned band of 1.08 to 1.32 V on either side:
+the band is step plus droop plus one skipped period, about 0.4 V, as the
+second review found. The project row `vdc2_min` (min VDC2 while the logic
+runs >= 1.08 V, over the rails cases) holds the lower edge; `vdc2_max`
+(locked) the upper. Both are unmet (signoff/pending).
+
+## 3. Trade study: the disabled half-cycle and the freewheel phase (R2, R3, R4)
+
+Options for the half-cycle whose switch is disabled:
+(a) clamp mode, the disabled active diode conducting 0.3 V beyond its rail;
+(b) the tank shunt during that half, past the same levels.
+And for P4 (both rails full): the tank shunt from a CLK edge, its resistance
+against the clock swing it leaves.
+
+Study figures (VIN 2.2, full load, th1 3.05 V, th2 1.16 V, 15 ohm, unless
+named; means over 54 periods):
+
+| case | VDC1 mean | VDC2 mean | VDC2 min / max | P4 share | PCE (study) |
+|---|---|---|---|---|---|
+| base: clamp mode 0.3 V, P4 shunt 15 ohm | 2.88 | 1.23 | 0.97 / 1.39 | 12 % | 72 % |
+| no P4 (clamp mode only) | 3.49 | 1.63 | 1.53 / 1.71 | 0 | 81 % |
+| clamp mode 0.04 V | 2.86 | 1.30 | 1.04 / 1.51 | 11 % | 77 % |
+| P4 shunt 1 ohm, VIN 2.0 / 2.4 | 2.65 / 2.65 | 1.12 / 1.10 | 0.69 / 1.36 | 16 / 30 % | 83 / 82 % |
+| P4 shunt 5 ohm, VIN 2.0 / 2.4 | 2.80 / 2.80 | 1.19 / 1.19 | 0.83 / 1.36 | 11 / 21 % | 79 / 74 % |
+| P4 shunt 15 ohm, VIN 2.0 / 2.4 | 2.87 / 2.89 | 1.22 / 1.23 | 0.94 / 1.36 | 7 / 14 % | 78 / 68 % |
+| P4 shunt 40 ohm, VIN 2.0 / 2.4 | 2.88 / 2.93 | 1.23 / 1.26 | 1.05 / 1.36 | 7 / 18 % | 75 / 62 % |
+| P4 shunt 80 ohm, VIN 2.0 / 2.4 | 2.94 / 2.97 | 1.25 / 1.30 | 1.07 / 1.36 | 9 / 24 % | 72 / 60 % |
+| VDC1 threshold 2.93 / 3.15 V | 2.76 / 2.96 | 1.19 / 1.25 | 0.95 / 1.43 | 12 / 11 % | 70 / 73 % |
+| light loads (0.5 mA each) | 3.02 | 1.41 | 1.30 / 1.55 | 39 % | 26 % |
+| VDC2 light (0.5 mA) | 2.96 | 1.33 | 1.20 / 1.46 | 20 % | 57 % |
+
+Findings:
+- **Clamp mode alone cannot shed power.** With P4 off both rails run away
+  (3.49 / 1.63 V): moving a clamp 0.3 V outward raises the tank's fundamental,
+  and the link then delivers more, not less. Only a short across the tank
+  lowers the power drawn from the link. P4 is needed at every input level.
+- **P4 costs the tank.** A full-period short at a CLK edge leaves the coil's
+  80 to 90 mA circulating through R_RX + R_shunt: with 1 ohm the current
+  does not reverse within the period (it decays with L/R = 150 ns), CLK edges
+  stop, P4 lasts two periods and the tank rebuilds over three to four more
+  (study traces: VDC1 2.98 -> 2.28 V, VDC2 1.32 -> 0.83 V in one such
+  event). A softer shunt keeps part of the energy and keeps CLK alive:
+  15 ohm leaves 0.24 to 0.3 V of swing at 16 to 20 mA (design review R3:
+  clkrec resolves 20 mV, offset + hysteresis about 19 mV; block, blk_clkrec),
+  at the price of the energy burnt in the shunt. Energy per entry (hand):
+  the coil's 0.5 L I^2 = 0.86 nJ at 80 mA, of which a 15 ohm shunt burns most
+  within the period. Chosen: **15 ohm** (MTK 200u, block blk_ovp: 15.6 / 13.9
+  ohm), as the best compromise of rail means, VDC2 minimum and CLK swing.
+- **(b) the shunt during the disabled half is worse.** Entered where the lobe
+  passes -0.3 V (or VDC1 + 0.3 V) the shunt dumps C_RX's charge: 0.5 C V^2 =
+  0.57 nJ at 1.5 V, 7.7 mW if every period (hand). Entered at the zero
+  crossing instead, the coil's current does not reverse within the half
+  period (v = 0 across L), so the half cannot end cleanly, and releasing
+  after half a period puts the tank 180 degrees out of phase with the EMF.
+  Only whole-period shorts (P4) keep the phase.
+- **(a) clamp mode is chosen**, but it is a weak lever. The study's 0.3 V
+  diode offset moves VDC2's mean by 70 mV against 0.04 V (1.23 against
+  1.30 V). In the transistor core it is weaker still: the charge SN delivers
+  is set by where its conduction ends, not by where it starts (block,
+  core_diode with the charge per period: 0.491 nC enabled against 0.477 nC in
+  clamp mode; the turn-on overshoot reaches -0.3 V in both modes and the
+  charge it saves flows back while AC recovers). A true clamp mode needs SN's
+  gate driven linearly to hold AC at -0.3 V, or an early turn-off that may
+  re-trigger; neither is in this cut.
+- **The split between the rails is set by the tank.** Without P4 the study's
+  rails sit at a ratio of 0.47 (3.49 / 1.63 V) where the targets need 0.40:
+  at full load the negative half-cycle brings VDC2 more charge than its
+  loads take, and neither window can stop it. The receiver therefore carries
+  a VDC2 shunt regulator (ovp, set at 1.23 V) that burns the difference: in
+  the study an ideal one at 1.29 V holds both means within 5 % at every load
+  (VDC1 2.95 to 3.03 V, VDC2 1.19 to 1.25 V) but drops PCE from 72 to 64 % at
+  full load. This is the main open design problem of the receiver; the
+  rows it bears on (pce, vdc2_accuracy at light VDC2 load, vdc2_max) stand in
+  signoff/pending.
+
+## 4. Design failures met (cause, fix)
+
+- **The subcircuit port named `gnd` is ngspice's ground.** A 0 V ammeter on
+  a block's gnd pin read nothing. Fix: currents are measured at other pins;
+  every block ties its gnd port to the top's node 0 anyway.
+- **SP never conducted with the rails held by 3 ohm sources** (block,
+  core_diode): SN clamped the tank first. Fix: 20 ohm rail holders in that
+  bench; the regulated receiver exercises SP properly.
+- **The first active-diode comparator turned SN off late** (AC -0.33 V, SP
+  reverse charge 9.5 %): a 3x mirror into a high-swing node. Fix: moderate
+  inversion inputs, a x6 current-mode output node and a skewed first
+  inverter: SP reverse 2.3 %.
+- **acmp_n's polarity flipped** after an inverter was added: SN stayed on and
+  shorted the tank. Fix: four inverters.
+- **Clamp mode at a 0.22 V step let AC reach -0.44 V** through the turn-on
+  delay. Fix: step cut to 0.04 V (AC -0.33 V); the weakness is above (3).
+- **regcmp took 37 ns to decide**: stage 1 saturated, stage 2 had no
+  headroom on VDC2. Fix: a resistor across the mirror, a second stage on
+  VDC2 from both first-stage outputs: 7.8 ns (block, blk_regcmp).
+- **regcmp's threshold moved 5.5 mV for a 20 % mirror change** (stage-1 gain
+  about 4). Fix: self-balancing second stage. Its offset is still about
+  12 mV at 3 sigma against the 8 mV budget (block, 12 seeds).
+- **startup let fp_n rise to 0.86 V during power-up**: weak pull-ups lag the
+  ramping rail. Fix: 73 fF from VDC1 to each detector output.
+- **The bias current spread 4x over corners** with rhigh (its tempco adds to
+  the PTAT slope). Fix: rppd in the beta multiplier: 3.9 to 6.5 uA.
+- **The VDC2 clamp sat at 1.376 V at 11 mA**: its amplifier's output topped
+  out near 1.2 V. Fix: a symmetrical OTA whose output reaches VDC1.
+- **The VDC2 clamp was too slow for SN's steps** (block, blk_ovp with a pulse
+  train: 1.378 V peak) and a faster one tried (sense PMOS into an inverter
+  chain) tripped 4 ns late and released slowly, pulling VDC2 to 0.97 V: not
+  adopted. Open (vdc2_max).
+- **adc_bridge with a 0.4 / 0.8 V band broke the logic**: between the levels
+  it outputs x, and an x on CLK drove the kit's flop models wrong (the reset
+  synchroniser passed in one edge). Fix: one 0.6 V threshold (ip/ctrl_io.spice).
+- **d_cosim ran the logic 1000 times off in time** with a 1 ns / 1 ps
+  timescale. Fix: the netlist is compiled under 1 ps / 1 ps.
+- **read_slang moved the port `test`**, which d_cosim binds by position.
+  Fix: synthesis reads the RTL with read_verilog -sv, and rtl/build.sh checks
+  the port order.
+- **A deck starting with the reset line high never reset the flops**
+  (their state is x at t = 0). Fix: the whole-receiver decks start with
+  `.ic v(xdut.rstn)=0`, as after a real power-up.
+- **A background run died with its shell** (a run started with `&` inside a
+  tool call was ended with it). Fix: long runs start with setsid.
+- **First receiver run: VDC1 2.73 V, VDC2 1.27 V** (receiver, function tt):
+  VDC1's threshold (2.93 V) sat too low for a rail sampled at the bottom of
+  its sawtooth, and VDC2 overcharged (3 above). Fix: VDC1's threshold centred
+  at 3.05 V (receiver, function tt: VDC1 2.90 V) and the VDC2 regulator.
