@@ -10,7 +10,7 @@ ALNOR recovery - from VDC1 at 1.8 V and VDC2 at 0.9 V to both rails regulated
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(xdut.rstn)
-tran 0.1n 8u 0 0.5n
+tran 0.1n 7u 0 0.5n
 let vdc1 = v(vdc1)
 let vdc2 = v(vdc2)
 let rstn = v(xdut.rstn)

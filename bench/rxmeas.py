@@ -219,7 +219,7 @@ def _rx_common(data, t0, n):
 
 
 def bench_function(data):
-    return _rx_common(data, 1.0e-6, 27)
+    return _rx_common(data, RX_FROM, RX_PERIODS)
 
 
 def bench_recovery(data):
@@ -321,6 +321,18 @@ def bench_bias(data):
     }
 
 
+def bench_fpclamp(data):
+    """Peaks of both rails from FP_FROM to the end (forced passive)."""
+    t = need(data, "time")
+    if t[-1] <= FP_FROM:
+        raise MeasureError("the run ends before the window")
+    sel = t >= FP_FROM
+    return {
+        "vdc2_max_v": float(np.max(need(data, "vdc2")[sel])),
+        "vdc1_max_v": float(np.max(need(data, "vdc1")[sel])),
+    }
+
+
 def count_falls(t, y, level, seg):
     sel = (t >= seg[0]) & (t <= seg[1])
     _, down = crossings(t[sel], y[sel], level)
@@ -354,6 +366,7 @@ FIGURE_BENCHES = {
     "stress": bench_stress,
     "divthr": bench_divthr,
     "bias": bench_bias,
+    "fpclamp": bench_fpclamp,
 }
 
 
@@ -379,6 +392,10 @@ def main(argv):
     return 0
 
 
+# The steady-state decks (function, pce, rails; bench/rx_run.inc): 0.75 us to
+# settle from the .ic targets, then 20 whole carrier periods (1.475 us).
+RX_FROM = 0.75e-6
+RX_PERIODS = 20
 # The xreg deck's step times (bench/xreg.spice states the same schedule).
 XREG_STEPS2 = (3.0e-6, 13.0e-6)      # VDC2's load 0.5 -> 2.5 mA, and back
 XREG_STEPS1 = (8.0e-6, 18.0e-6)      # VDC1's load 2 -> 0.5 mA, and back
@@ -393,6 +410,8 @@ THR_DESIGN = {"vdc1": (3.0755, 3.0296), "vdc2": (1.1683, 1.1513)}
 BIAS_RAIL = 3.0
 # The divthr deck's segments: VDC1's ramp, then VDC2's.
 DIV_SEGMENTS = ((0.5e-6, 40.0e-6), (40.5e-6, 80.0e-6))
+# The fpclamp deck: peaks from 1 us (after the start from .ic).
+FP_FROM = 1.0e-6
 # The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.5 to 5 us.
 STRESS_FROM = 0.2e-6
 STRESS_TM01 = (2.6e-6, 5.0e-6)

@@ -296,3 +296,15 @@ def test_bias_refuses_no_current_and_no_settling():
     case["iout"] = case["iout"] * (1 + 0.5 * (case["time"] > 9.5e-6))
     with pytest.raises(rx.MeasureError):
         rx.bench_bias(case)
+
+
+def test_fpclamp_peaks_after_the_start_only():
+    t = grid(2.5e-6)
+    v2 = 1.25 + 0.03 * np.sin(W * t)
+    v2[t < 0.5e-6] = 1.40                  # the start, before the window: ignored
+    v1 = np.full_like(t, 3.1)
+    figs = rx.bench_fpclamp({"time": t, "vdc1": v1, "vdc2": v2})
+    assert figs["vdc2_max_v"] == pytest.approx(1.28, abs=1e-3)
+    assert figs["vdc1_max_v"] == pytest.approx(3.1, abs=1e-9)
+    with pytest.raises(rx.MeasureError):
+        rx.bench_fpclamp({"time": t[t < 0.9e-6], "vdc1": v1[t < 0.9e-6], "vdc2": v2[t < 0.9e-6]})

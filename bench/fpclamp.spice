@@ -1,0 +1,29 @@
+ALNOR fpclamp - VDC2's peak in forced passive at the strongest input
+* TM = 01 (forced passive: both switches as diodes, the tank shunt held off)
+* at VIN = {vdd} (the row sets 2.4 V) with 0.5 mA loads, so the clamps of ovp
+* carry the surplus.  Run with mismatch samples: the VDC2 clamp's offset and
+* ratio error must stay inside 1.32 V.  rxmeas.py prints vdc2_max_v and
+* vdc1_max_v from 1 us to the end (2.5 us).
+.param il1=0.5e-3 il2=0.5e-3
+.include $ROOT/bench/rx_dut.inc
+Xlink acl vdc2 link vin={vdd} crx={alnor_crx}
+Vic acl ac 0
+Rtm1 tm1 0 10k
+Vt0 tm0s 0 1.2
+Rtm0 tm0s tm0 1k
+Vil1 vdc1 nl1 0
+RL1 nl1 0 {3.0/il1}
+Vil2 vdc2 nl2 0
+RL2 nl2 0 {1.2/il2}
+.ic v(vdc1)=3.0 v(vdc2)=1.2
+.control
+set num_threads=1
+save v(vdc1) v(vdc2)
+tran 0.1n 2.5u 0 0.5n
+let vdc1 = v(vdc1)
+let vdc2 = v(vdc2)
+set wr_singlescale
+set wr_vecnames
+wrdata rx.dat vdc1 vdc2
+.endc
+.end
