@@ -392,10 +392,12 @@ def main(argv):
     return 0
 
 
-# The steady-state decks (function, pce, rails; bench/rx_run.inc): 0.75 us to
-# settle from the .ic targets, then 20 whole carrier periods (1.475 us).
-RX_FROM = 0.75e-6
-RX_PERIODS = 20
+# The steady-state decks (function, pce, rails; bench/rx_run.inc): 1.3 us to
+# settle from the .ic targets (the tank builds in about 0.35 us and the VDC2
+# regulator settles in about 1.3 us at tt), then 13 whole carrier periods
+# (0.96 us).
+RX_FROM = 1.3e-6
+RX_PERIODS = 13
 # The xreg deck's step times (bench/xreg.spice states the same schedule).
 XREG_STEPS2 = (3.0e-6, 13.0e-6)      # VDC2's load 0.5 -> 2.5 mA, and back
 XREG_STEPS1 = (8.0e-6, 18.0e-6)      # VDC1's load 2 -> 0.5 mA, and back

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Prints the CI time table of a sign-off run: for each bench, the number of
+runs (corners, 'at' cases and samples) and their CPU-side wall time, from the
+run folders that `signoff run` leaves (build/signoff/NAME/spec/BENCH/RUN/):
+a run starts when its command file run.log.cmd is written and ends with the
+last write of run.log.  Usage: tools/ci_times.py [build/signoff/alnor]
+The README's CI time table is this script's output for the named run."""
+import os
+import sys
+
+
+def main(argv):
+    top = argv[1] if len(argv) > 1 else "build/signoff/alnor"
+    spec = os.path.join(top, "spec")
+    if not os.path.isdir(spec):
+        print(f"ci_times: no run folders under {spec}", file=sys.stderr)
+        return 1
+    rows = []
+    for bench in sorted(os.listdir(spec)):
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        runs, total, longest = 0, 0.0, 0.0
+        first, last = None, None
+        for dirpath, _, files in os.walk(bdir):
+            if "run.log.cmd" not in files or "run.log" not in files:
+                continue
+            t0 = os.path.getmtime(os.path.join(dirpath, "run.log.cmd"))
+            t1 = os.path.getmtime(os.path.join(dirpath, "run.log"))
+            runs += 1
+            total += t1 - t0
+            longest = max(longest, t1 - t0)
+            first = t0 if first is None else min(first, t0)
+            last = t1 if last is None else max(last, t1)
+        if runs:
+            rows.append((bench, runs, total, longest, last - first))
+    if not rows:
+        print("ci_times: no finished runs", file=sys.stderr)
+        return 1
+    print("| bench | runs | sum of run times (min) | longest run (min) | first start to last end (min) |")
+    print("|---|---|---|---|---|")
+    for bench, runs, total, longest, span in rows:
+        print(f"| {bench} | {runs} | {total / 60:.1f} | {longest / 60:.1f} | {span / 60:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

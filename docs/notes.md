@@ -112,7 +112,41 @@ Findings:
   rows it bears on (pce, vdc2_accuracy at light VDC2 load, vdc2_max) stand in
   signoff/pending.
 
-## 4. Design failures met (cause, fix)
+## 4. function_tt: recorded attempts
+
+The row function_tt (whole receiver at tt, VIN 2.2, full load, the worse
+rail's mean error <= 5 %) is not met. Attempts, each a receiver run on the
+schematic (`signoff sim signoff/alnor.toml function --corner tt`):
+
+| # | change | VDC1 mean | VDC2 mean | rail_err_pct |
+|---|---|---|---|---|
+| 1 | first cut (VDC1 threshold 2.93 V, 6 ohm shunt, VDC2 clamp 1.29 V with a 1.5 uA OTA) | 2.73 V | 1.27 V | 8.87 |
+| 2 | VDC1 threshold centred at 3.05 V, 15 ohm shunt | 2.90 V | 1.33 V | 11.20 |
+| 3 | VDC2 regulator at 1.23 V with a 6 uA OTA (adopted; windows 0.75 us + 20 periods in the sign-off run) | 2.72 / 2.76 V | 1.22 / 1.24 V | 9.19 / 7.89 |
+| 4 | VDC2 regulator at 1.25 V (trial, not adopted) | 2.80 V | 1.26 V | 6.55 |
+
+Two reworks of the active-diode comparators were tried at block level and
+not adopted (block, core_diode at tt): a separate turn-on threshold with a
+set/reset latch for acmp_n (AC min -0.14 V instead of -0.31 V, but SN reverse
+charge 4.1 %, 135 uA, clamp mode to -0.38 V) and for acmp_p (overshoot 0.07 V
+instead of 0.22 V above VDC1, but SP turned off after the current reversed:
+reverse charge 37 % or more).
+
+Analysis. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.76 /
+1.237 and 2.80 / 1.261), and at fast_hot at 2.35; the targets need 2.5. The
+coil holds v(AC, VDC2) at zero mean, so the positive clamp level
+(VDC1 - VDC2 plus SP's overshoot) is tied to the negative one (VDC2 plus
+SN's drop) and to the two conduction times; the windows only move the clamp
+levels by the comparators' overshoot, and P4 stops both rails at once. The
+study shows the same lever: 0.25 V of SP overshoot costs VDC1 0.23 V with the
+VDC2 regulator at 1.23 V. What would meet the row: a real P2 (the negative
+half-cycle limited without SN delivering the tank's charge into VDC2, e.g. a
+linear clamp-mode gate drive holding AC at -0.3 V), or SP turning on at VDC1
+with no overshoot and off before reversal. Both are design work beyond this
+cut; the row stays pending with its best figure (7.89 %, attempt 3 as
+adopted).
+
+## 5. Design failures met (cause, fix)
 
 - **The subcircuit port named `gnd` is ngspice's ground.** A 0 V ammeter on
   a block's gnd pin read nothing. Fix: currents are measured at other pins;
