@@ -20,5 +20,7 @@ Rtest test 0 100k
 .ic v(xdut.rstn)=0
 * gear with reltol 1e-3 and a 0.5 ns step limit: the end state of a 0.2 us
 * receiver run agreed with reltol 1e-4 and a 0.25 ns limit within 1 mV, in
-* 60 % of the time (hand runs at tt)
-.options method=gear reltol=1e-3
+* 60 % of the time (hand runs at tt).  rshunt (1 Tohm from every node to
+* ground, 1 pA at 1 V): a mismatch sample at slow_cold found no operating
+* point without it (thresholds, sample 6)
+.options method=gear reltol=1e-3 rshunt=1e12

@@ -3,7 +3,9 @@
 runs (corners, 'at' cases and samples) and their CPU-side wall time, from the
 run folders that `signoff run` leaves (build/signoff/NAME/spec/BENCH/RUN/):
 a run starts when its command file run.log.cmd is written and ends with the
-last write of run.log.  Usage: tools/ci_times.py [build/signoff/alnor]
+last write of run.log or, for a bench with a post script, of post.log.  A
+run whose log does not say that ngspice finished (and has no post.log) is
+counted as unfinished and left out.  Usage: tools/ci_times.py [build/signoff/alnor]
 The README's CI time table is this script's output for the named run."""
 import os
 import sys
@@ -20,13 +22,20 @@ def main(argv):
         bdir = os.path.join(spec, bench)
         if not os.path.isdir(bdir):
             continue
-        runs, total, longest = 0, 0.0, 0.0
+        runs, total, longest, unfinished = 0, 0.0, 0.0, 0
         first, last = None, None
         for dirpath, _, files in os.walk(bdir):
             if "run.log.cmd" not in files or "run.log" not in files:
                 continue
+            log = os.path.join(dirpath, "run.log")
+            post = os.path.join(dirpath, "post.log")
+            with open(log, errors="replace") as fh:
+                done = "Simulation executed" in fh.read()
+            if not done and not os.path.isfile(post):
+                unfinished += 1
+                continue
             t0 = os.path.getmtime(os.path.join(dirpath, "run.log.cmd"))
-            t1 = os.path.getmtime(os.path.join(dirpath, "run.log"))
+            t1 = max(os.path.getmtime(log), os.path.getmtime(post) if os.path.isfile(post) else 0)
             runs += 1
             total += t1 - t0
             longest = max(longest, t1 - t0)
@@ -34,6 +43,8 @@ def main(argv):
             last = t1 if last is None else max(last, t1)
         if runs:
             rows.append((bench, runs, total, longest, last - first))
+        if unfinished:
+            print(f"ci_times: {bench}: {unfinished} runs unfinished", file=sys.stderr)
     if not rows:
         print("ci_times: no finished runs", file=sys.stderr)
         return 1
