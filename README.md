@@ -39,7 +39,46 @@ The controller is `rtl/ctrl.sv`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone, 2026-12-20
+(sign-off from 19:27 to 20:39), on the **schematic** (no layout is drawn
+yet). The verdict of that run was **SIGNOFF OPEN**: 8 of 24 rows met, every
+other row listed in `signoff/pending` with its reason. Worst value over the
+row's corners (tt, slow_cold, fast_hot), 'at' cases and mismatch samples.
+
+| row | limit | figure (schematic) | state |
+|---|---|---|---|
+| function_tt | rail error <= 5 % | 9.66 % at tt (VDC1 2.71 V, VDC2 1.21 V) | unmet |
+| function | <= 5 % | 9.66 % (tt); 9.32 % slow_cold; 4.35 % fast_hot | unmet |
+| pce | >= 70 % | 63.6 % (tt), 48.1 % (fast_hot), 78.4 % (slow_cold, one sample; two held in reset) | unmet |
+| pce_stretch | >= 80 % (stretch) | 64.5 % at tt | stretch, gates nothing |
+| vdc1_accuracy | <= 5 % | 12.6 % (slow_cold, VIN 2.0, 2 mA / 0.5 mA); two runs without value | unmet |
+| vdc2_accuracy | <= 5 % | 8.2 % (slow_cold, VIN 2.0, 0.5 mA / 2.5 mA); two runs without value | unmet |
+| xreg_vdc1 | <= 50 mV | 83 mV at slow_cold; 7 to 21 mV at tt and fast_hot | unmet |
+| xreg_vdc2 | <= 25 mV | 10.3 mV (fast_hot) | met |
+| recovery | <= 6 us | VDC1 never within 5 % in five of six runs; 1.5 us in one fast_hot sample | unmet |
+| thresholds | <= 3 % | 2.13 % (fast_hot, 30 runs with mismatch) | met |
+| iq | <= 260 uA | 176.6 uA (tt, three samples from 166.2) | met |
+| device_voltage | <= 3.6 V | 4.25 V (fast_hot, stress walk, forced passive) | unmet |
+| vdc2_max | <= 1.32 V | 1.64 V (slow_cold, stress walk) | unmet |
+| bias_startup | <= 2 us | 0 us (current settled before the rail reached 90 %) | met |
+| model_pce, model_startup | <= 4 pts, <= 20 us | the model is not built | unmet |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus) | met |
+| flow_setup, flow_hold, flow_route | | the flow is not built | unmet |
+| vdc2_min (project) | >= 1.08 V | 0.94 V (fast_hot, VIN 2.0) | unmet |
+| fp_hold (project) | 0 resets | 0 at every corner | met |
+| div_thresholds (project) | <= 3 % | 1.05 % (tt, three samples) | met |
+| vdc2_max_fp (project) | <= 1.32 V | 1.43 V (tt, one of three samples) | unmet |
+| fault div1_unit_slip | caught | caught by div_thresholds | met |
+
+The main open problem is the split between the rails: the coil holds the
+tank's voltage at zero mean, so VDC1 settles near 2.2 times VDC2 where the
+targets need 2.5, and the windows cannot shift that ratio (docs/notes.md,
+sections 3 and 4). `docs/function_tt.png` shows the whole receiver at tt
+(run function of the sign-off run of 18:20 to 19:24 the same day, schematic,
+with the earlier 0.75 us window; the grey band is that run's window).
+
+![whole receiver at tt](docs/function_tt.png)
+
 
 ## Tools
 
@@ -72,7 +111,30 @@ needs and prints `signoff/pending`):
 
 ## CI time table
 
-CI_TIMES
+From the same clean-clone run (`tools/ci_times.py` on its run folders): the
+sign-off took 4,285 s of the run's 4,310 s, on 8 cores with eight
+simulations at a time. That is far over the 30 minutes CI aims at; a
+whole-receiver simulation costs 1.5 to 2 CPU-minutes per simulated
+microsecond (R13), and xreg's 23 us and the 48 rails cases dominate. On a
+2-core machine the same run would not fit CI's 120 minutes.
+
+| bench (rows) | runs | sum of run times (min) | longest run (min) | first start to last end (min) |
+|---|---|---|---|---|
+| function (function_tt, function) | 3 | 11.2 | 4.1 | 4.1 |
+| pce (pce, pce_stretch) | 10 | 37.5 | 4.5 | 8.0 |
+| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 48 | 159.5 | 4.3 | 23.3 |
+| recovery | 6 | 58.9 | 11.9 | 30.0 |
+| xreg (xreg_vdc1, xreg_vdc2) | 6 | 213.4 | 37.4 | 37.6 |
+| thresholds | 30 | 15.9 | 0.9 | 6.1 |
+| iq | 3 | 0.4 | 0.1 | 0.2 |
+| stress (device_voltage, vdc2_max, fp_hold) | 3 | 26.5 | 9.4 | 9.5 |
+| bias (bias_startup) | 3 | 0.1 | 0.0 | 0.1 |
+| divthr (div_thresholds) | 3 | 0.3 | 0.1 | 0.1 |
+| fpclamp (vdc2_max_fp) | 3 | 9.6 | 3.6 | 3.6 |
+| logic (logic_bench, logic_reset; Icarus, not in the tool's table) | 1 | under 0.2 | | |
+| fault div1_unit_slip (div_thresholds again) | | | | 5 s in all |
+
+Build and tests before the sign-off took 18 s.
 
 ## Documents
 

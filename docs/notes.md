@@ -122,7 +122,7 @@ schematic (`signoff sim signoff/alnor.toml function --corner tt`):
 |---|---|---|---|---|
 | 1 | first cut (VDC1 threshold 2.93 V, 6 ohm shunt, VDC2 clamp 1.29 V with a 1.5 uA OTA) | 2.73 V | 1.27 V | 8.87 |
 | 2 | VDC1 threshold centred at 3.05 V, 15 ohm shunt | 2.90 V | 1.33 V | 11.20 |
-| 3 | VDC2 regulator at 1.23 V with a 6 uA OTA (adopted; windows 0.75 us + 20 periods in the sign-off run) | 2.72 / 2.76 V | 1.22 / 1.24 V | 9.19 / 7.89 |
+| 3 | VDC2 regulator at 1.23 V with a 6 uA OTA (adopted); the sign-off run's function deck, taken over 12 periods from 1.3 us, once the regulator has settled | 2.71 V | 1.21 V | 9.65 |
 | 4 | VDC2 regulator at 1.25 V (trial, not adopted) | 2.80 V | 1.26 V | 6.55 |
 
 Two reworks of the active-diode comparators were tried at block level and
@@ -132,8 +132,8 @@ charge 4.1 %, 135 uA, clamp mode to -0.38 V) and for acmp_p (overshoot 0.07 V
 instead of 0.22 V above VDC1, but SP turned off after the current reversed:
 reverse charge 37 % or more).
 
-Analysis. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.76 /
-1.237 and 2.80 / 1.261), and at fast_hot at 2.35; the targets need 2.5. The
+Analysis. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.71 /
+1.212 and 2.80 / 1.261), and at fast_hot at 2.35; the targets need 2.5. The
 coil holds v(AC, VDC2) at zero mean, so the positive clamp level
 (VDC1 - VDC2 plus SP's overshoot) is tied to the negative one (VDC2 plus
 SN's drop) and to the two conduction times; the windows only move the clamp
@@ -143,8 +143,8 @@ VDC2 regulator at 1.23 V. What would meet the row: a real P2 (the negative
 half-cycle limited without SN delivering the tank's charge into VDC2, e.g. a
 linear clamp-mode gate drive holding AC at -0.3 V), or SP turning on at VDC1
 with no overshoot and off before reversal. Both are design work beyond this
-cut; the row stays pending with its best figure (7.89 %, attempt 3 as
-adopted).
+cut; the row stays pending with the adopted design's figure (9.65 %,
+attempt 3).
 
 ## 5. Design failures met (cause, fix)
 
@@ -191,6 +191,11 @@ adopted).
   `.ic v(xdut.rstn)=0`, as after a real power-up.
 - **A background run died with its shell** (a run started with `&` inside a
   tool call was ended with it). Fix: long runs start with setsid.
+- **The steady-state window opened before the VDC2 regulator had settled**
+  (0.75 us from the .ic start; the regulator takes about 1.3 us at tt), so
+  the rail means carried part of the settling (function tt: 7.89 % over the
+  early window against 9.65 % once settled). Fix: the window opens at
+  1.3 us and holds 13 periods (docs/function_tt.png shows both).
 - **First receiver run: VDC1 2.73 V, VDC2 1.27 V** (receiver, function tt):
   VDC1's threshold (2.93 V) sat too low for a rail sampled at the bottom of
   its sawtooth, and VDC2 overcharged (3 above). Fix: VDC1's threshold centred
