@@ -74,8 +74,8 @@ The main open problem is the split between the rails: the coil holds the
 tank's voltage at zero mean, so VDC1 settles near 2.2 times VDC2 where the
 targets need 2.5, and the windows cannot shift that ratio (docs/notes.md,
 sections 3 and 4). `docs/function_tt.png` shows the whole receiver at tt
-(run function of the sign-off run of 18:20 to 19:24 the same day, schematic,
-with the earlier 0.75 us window; the grey band is that run's window).
+(bench function of the same CI run, schematic; the grey band is the
+measured window).
 
 ![whole receiver at tt](docs/function_tt.png)
 

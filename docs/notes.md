@@ -195,7 +195,7 @@ attempt 3).
   (0.75 us from the .ic start; the regulator takes about 1.3 us at tt), so
   the rail means carried part of the settling (function tt: 7.89 % over the
   early window against 9.65 % once settled). Fix: the window opens at
-  1.3 us and holds 13 periods (docs/function_tt.png shows both).
+  1.3 us and holds 13 periods (docs/function_tt.png shows the settling).
 - **First receiver run: VDC1 2.73 V, VDC2 1.27 V** (receiver, function tt):
   VDC1's threshold (2.93 V) sat too low for a rail sampled at the bottom of
   its sawtooth, and VDC2 overcharged (3 above). Fix: VDC1's threshold centred
