@@ -6,10 +6,12 @@ ALNOR PPFM trade study - idealised receiver (NOT the product)
 * coil is the bench's (bench/link.spice).  Parameters: vin (V peak at the
 * coil node), il1 il2 (loads), th1 th2 (rail thresholds, sampled on CLK's
 * rising edge for VDC1 and P4, falling edge for VDC2), rsh (P4 shunt, ohm),
-* coff (clamp-mode offset, V), p4 (1: P4 on when both rails are full).
+* coff (clamp-mode offset, V), p4 (1: P4 on when both rails are full),
+* spon (SP's turn-on overshoot above VDC1 when enabled, V), vcl2 (a VDC2
+* peak clamp to ground through 5 ohm above this level; 9 = none).
 * Run: model/study/sweep.sh (prints one line per case).
 .include ../../bench/link.spice
-.param vin=2.2 il1=2e-3 il2=2.5e-3 th1=3.05 th2=1.16 rsh=15 coff=0.3 p4=1
+.param vin=2.2 il1=2e-3 il2=2.5e-3 th1=3.05 th2=1.16 rsh=15 coff=0.3 p4=1 spon=0 vcl2=9
 Xl acl vdc2 link vin={vin} crx=510.8p
 Vic acl ac 0
 Crx ac vdc2 510.8p
@@ -19,7 +21,8 @@ RL1 vdc1 0 {3/il1}
 RL2 vdc2 0 {1.2/il2}
 .model dsw d(is=1e-12 n=0.05 rs=2)
 * SP: enabled path (switch + near-ideal diode), clamp path with +coff offset
-Sp ac sp1 enp 0 swm
+Vspo ac spo0 {spon}
+Sp spo0 sp1 enp 0 swm
 Dp sp1 vdc1 dsw
 Vpo ac pc1 {coff}
 Dpc pc1 vdc1 dsw
@@ -30,6 +33,9 @@ Vno nc1 ac {coff}
 Dnc 0 nc1 dsw
 * shunt
 Ssh ac vdc2 sovp 0 swsh
+* VDC2 peak clamp (an ideal switch to ground above vcl2)
+Scl2 vdc2 0 vdc2 0 swcl
+.model swcl sw(vt={vcl2} vh=0.002 ron=5 roff=1e9)
 .model swm sw(vt=0.5 vh=0.1 ron=0.01 roff=1e9)
 .model swsh sw(vt=0.5 vh=0.1 ron={rsh} roff=1e9)
 * comparators -> digital

@@ -33,3 +33,11 @@ for th in 2.93 3.0 3.05 3.1 3.15; do run "th1_$th" th1=$th; done
 run light_both   il1=0.5e-3 il2=0.5e-3
 run light_vdc2   il2=0.5e-3
 run light_vdc1   il1=0.5e-3
+# VDC2 held by a clamp, the receiver's present scheme and the one that meets
+# the rails in the study (docs/notes.md, section 4)
+run clamp1.23_coff0.04      vcl2=1.23 coff=0.04
+run clamp1.23_coff0.3       vcl2=1.23 coff=0.3
+run clamp1.29_coff0.04      vcl2=1.29 coff=0.04
+run clamp1.29_coff0.3       vcl2=1.29 coff=0.3
+run clamp1.29_coff0.3_sp0.2 vcl2=1.29 coff=0.3 spon=0.2
+run clamp1.29_coff0.04_sp0.2 vcl2=1.29 coff=0.04 spon=0.2

@@ -137,14 +137,30 @@ Analysis. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.71 /
 coil holds v(AC, VDC2) at zero mean, so the positive clamp level
 (VDC1 - VDC2 plus SP's overshoot) is tied to the negative one (VDC2 plus
 SN's drop) and to the two conduction times; the windows only move the clamp
-levels by the comparators' overshoot, and P4 stops both rails at once. The
-study shows the same lever: 0.25 V of SP overshoot costs VDC1 0.23 V with the
-VDC2 regulator at 1.23 V. What would meet the row: a real P2 (the negative
-half-cycle limited without SN delivering the tank's charge into VDC2, e.g. a
-linear clamp-mode gate drive holding AC at -0.3 V), or SP turning on at VDC1
-with no overshoot and off before reversal. Both are design work beyond this
-cut; the row stays pending with the adopted design's figure (9.65 %,
-attempt 3).
+levels by the comparators' overshoot, and P4 stops both rails at once.
+
+The study (model/study/sweep.sh, the clamp cases; VIN 2.2, full load) shows
+what sets the ratio once VDC2 is held by a clamp:
+
+| VDC2 held by | SN clamp mode | SP overshoot | VDC1 | VDC2 | AC min | PCE (study) |
+|---|---|---|---|---|---|---|
+| mean-like clamp at 1.23 V | 0.04 V | 0 | 2.65 | 1.18 | -0.11 | 64 % |
+| mean-like clamp at 1.23 V | 0.3 V | 0 | 2.65 | 1.18 | -0.14 | 63 % |
+| peak clamp at 1.29 V | 0.04 V | 0 | 2.79 | 1.23 | -0.18 | 66 % |
+| peak clamp at 1.29 V | 0.3 V | 0 | 3.03 | 1.23 | -0.44 | 64 % |
+| peak clamp at 1.29 V | 0.3 V | 0.2 V | 2.85 | 1.23 | -0.44 | 59 % |
+| peak clamp at 1.29 V | 0.04 V | 0.2 V | 2.76 | 1.23 | -0.18 | 65 % |
+
+So both rails come within 5 % only with all three of: a fast clamp that
+holds VDC2's peaks at about 1.29 V (the receiver's regulator holds its mean
+at 1.23 V instead, too slow for the peaks: block blk_ovp), a clamp mode in
+which SN really conducts 0.3 V below ground for its whole conduction (in the
+study the diode's resistance takes AC to -0.44 V, past the -0.3 V limit), and
+SP with little turn-on overshoot. Even then the study's PCE is 59 to 66 %:
+the clamp burns the charge the negative half-cycle brings in excess. Meeting
+function_tt and pce together needs a way to keep that charge out of VDC2
+without burning it, which this architecture does not yet have. The row
+stays pending with the adopted design's figure (9.65 %, attempt 3).
 
 ## 5. Design failures met (cause, fix)
 
