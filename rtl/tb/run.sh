@@ -6,12 +6,17 @@
 # Prints the two figures; exits non-zero when a bench did not build or run
 # or printed no figure (a failing check is a figure, not a crash).
 # With --strict (make test) it also exits non-zero when a figure is not 0.
+# With CTRL_LOGS=DIR set it only reads DIR's three logs (the parser's tests).
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-OUT=$ROOT/build/ctrl
-[ -s "$OUT/ctrl_syn.v" ] || { echo "run.sh: no gate netlist; run make build" >&2; exit 1; }
-rm -f "$OUT/ctrl_tb_rtl.log" "$OUT/ctrl_tb_gl.log" "$OUT/reset_tb.log"
-sh "$ROOT/rtl/build.sh" test >/dev/null 2>&1
+if [ -n "${CTRL_LOGS:-}" ]; then
+    OUT=$CTRL_LOGS
+else
+    OUT=$ROOT/build/ctrl
+    [ -s "$OUT/ctrl_syn.v" ] || { echo "run.sh: no gate netlist; run make build" >&2; exit 1; }
+    rm -f "$OUT/ctrl_tb_rtl.log" "$OUT/ctrl_tb_gl.log" "$OUT/reset_tb.log"
+    sh "$ROOT/rtl/build.sh" test >/dev/null 2>&1
+fi
 fig() {  # log name -> the number printed on its last 'NAME = N' line
     line=$(grep "^$2 = " "$OUT/$1.log" 2>/dev/null | tail -1)
     n=${line#"$2 = "}
