@@ -22,8 +22,10 @@ build: logic netlist
 
 logic: $(CTRL_VVP)
 
+# synthesis and the d_cosim image only; the benches run once, in make test
 $(CTRL_SYN) $(CTRL_VVP): $(CTRL_SV) flow/synth.tcl rtl/build.sh
-	bash rtl/build.sh
+	sh rtl/build.sh synth
+	sh rtl/build.sh vvp
 
 netlist: build/alnor_flat.spice
 
