@@ -4,11 +4,13 @@
 #   make sim BENCH=function CORNER=tt    one bench at one corner (signoff sim)
 #   make signoff          signoff run on every configuration in signoff/
 #   make netlist          build/alnor_flat.spice: every block in one file, for hand runs
+#   make study            the idealised steering-hold study, twelve cases (model/study)
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 PYTHON ?= python3
+VENV := build/venv
 BENCH ?= function
 CORNER ?= tt
 
@@ -16,14 +18,14 @@ CTRL_SV := rtl/ctrl.sv
 CTRL_SYN := build/ctrl/ctrl_syn.v
 CTRL_VVP := build/ctrl/ctrl.vvp
 
-.PHONY: build logic test test-py test-logic sim signoff netlist clean
+.PHONY: build logic test test-py test-logic sim signoff netlist study clean
 
 build: logic netlist
 
 logic: $(CTRL_VVP)
 
 # synthesis and the d_cosim image only; the benches run once, in make test
-$(CTRL_SYN) $(CTRL_VVP): $(CTRL_SV) flow/synth.tcl rtl/build.sh
+$(CTRL_SYN) $(CTRL_VVP): $(CTRL_SV) rtl/tb/ctrl_preset.sv flow/synth.tcl rtl/build.sh
 	sh rtl/build.sh synth
 	sh rtl/build.sh vvp
 
@@ -36,8 +38,14 @@ build/alnor_flat.spice: ip/*.spice
 
 test: test-py test-logic
 
-test-py:
-	$(PYTHON) -m pytest -q tests
+# the tests' own packages, in a venv under build/ (numpy from the system if it has one)
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -c 'import numpy' 2>/dev/null || $(VENV)/bin/python -m pip install -q numpy
+	$(VENV)/bin/python -m pip install -q pytest
+
+test-py: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 test-logic: $(CTRL_VVP)
 	sh rtl/tb/run.sh --strict
@@ -48,6 +56,9 @@ sim: build
 signoff: build
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || rc=1; done; cat signoff/pending; exit $$rc
+
+study:
+	tclsh model/study/run.tcl build/study --sweep12 $(STUDY)
 
 clean:
 	rm -rf build

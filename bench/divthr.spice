@@ -5,11 +5,13 @@ ALNOR divthr - the two regulation thresholds on their dividers and comparators
 * the chip.  The short block-level companion of the whole-receiver
 * thresholds bench (same design values, bench/rxmeas.py THR_DESIGN):
 *   0 .. 20 us    VDC1 2.95 -> 3.15 V, 20 .. 40 us back   (VDC2 = 1.2 V)
-*   40 .. 60 us   VDC2 1.10 -> 1.22 V, 60 .. 80 us back   (VDC1 = 3.0 V)
+*   40 .. 60 us   VDC2 1.10 -> 1.25 V, 60 .. 80 us back   (VDC1 = 3.0 V)
+* Regcmp 1 compares div1's vfb with its vrefx node (VDC1 - VDC2) and takes
+* the longer hysteresis resistors that node needs.
 * Writes the rails and both comparator outputs; rxmeas.py prints the four
 * thresholds and thr_err_pct (the worst against the design values, %).
 V1 s1 0 pwl(0 2.95 20u 3.15 40u 2.95 40.01u 3.0 80u 3.0)
-V2 s2 0 pwl(0 1.2 40u 1.2 40.01u 1.10 60u 1.22 80u 1.10)
+V2 s2 0 pwl(0 1.2 40u 1.2 40.01u 1.10 60u 1.25 80u 1.10)
 R1 s1 v1 10
 R2 s2 v2 10
 Vr vrs 0 {vref}
@@ -18,9 +20,9 @@ Xbias v1 0 b1 b2 ib1 ib2 b5 bias
 XLB1 b1 b1 0 0 sg13_hv_nmos w=4u l=2u
 XLB2 b2 b2 0 0 sg13_hv_nmos w=4u l=2u
 XLB5 b5 b5 0 0 sg13_hv_nmos w=4u l=2u
-Xd1 v1 fb1 0 div1
+Xd1 v1 v2 vrefn fb1 x1 0 div1
 Xd2 v2 fb2 0 div2
-Xc1 fb1 vrefn v1 v2 0 ib1 o1 regcmp
+Xc1 fb1 x1 v1 v2 0 ib1 o1 regcmp feedback_length=1692u
 Xc2 fb2 vrefn v1 v2 0 ib2 o2 regcmp
 .options method=gear reltol=1e-4
 .control

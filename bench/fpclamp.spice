@@ -6,7 +6,8 @@ ALNOR fpclamp - VDC2's peak in forced passive at the strongest input
 * vdc1_max_v from 1 us to the end (2.5 us).
 .param il1=0.5e-3 il2=0.5e-3
 .include $ROOT/bench/rx_dut.inc
-Xlink acl vdc2 link vin={vdd} crx={alnor_crx}
+.include $ROOT/bench/ctrl_reset.inc
+Xlink acl vdc2 link vin={vdd} cref={alnor_cref}
 Vic acl ac 0
 Rtm1 tm1 0 10k
 Vt0 tm0s 0 1.2

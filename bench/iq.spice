@@ -6,7 +6,8 @@ ALNOR iq - controller quiescent current from both rails
 * clamps and the logic's buffers (the logic's own current is not simulated:
 * d_cosim).  rxmeas.py averages it over the last microsecond of 3 us.
 .include $ROOT/bench/rx_dut.inc
-Xlink ac vdc2 link vin=0 crx={alnor_crx}
+.include $ROOT/bench/ctrl_reset.inc
+Xlink ac vdc2 link vin=0 cref={alnor_cref}
 Rtm1 tm1 0 10k
 Rtm0 tm0 0 10k
 Vs1 s1 0 3.0

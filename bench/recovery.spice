@@ -1,21 +1,16 @@
-ALNOR recovery - from VDC1 at 1.8 V and VDC2 at 0.9 V to both rails regulated
-* Full load, VIN = {vdd}.  The rails start below the start-up detector's
-* release levels, so the receiver doubles passively, releases, and
-* regulates; rxmeas.py prints t_reg_us, the time until each rail's
-* one-period mean stays within 5% of target (and fails when a rail is still
-* out at the end of the run).
+ALNOR recovery - from VDC1 at 1.8 V and VDC2 at 0.9 V to both rails regulated, full load
 .param il1=2.0e-3 il2=2.5e-3
 .include $ROOT/bench/rx_common.inc
+.include $ROOT/bench/ctrl_reset.inc
 .ic v(vdc1)=1.8 v(vdc2)=0.9
 .control
 set num_threads=1
-save v(vdc1) v(vdc2) v(xdut.rstn)
-tran 0.1n 7u 0 0.5n
-let vdc1 = v(vdc1)
-let vdc2 = v(vdc2)
-let rstn = v(xdut.rstn)
-set wr_singlescale
-set wr_vecnames
-wrdata rx.dat vdc1 vdc2 rstn
+save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
++ v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
+tran 0.1n 6.6u 0 0.5n
+.endc
+.include $ROOT/bench/rx_save.inc
+.control
+wrdata rx.dat vdc1 vdc2 ac rstn isn hold4 hold3 hold2 hold1 hold0
 .endc
 .end

@@ -1,10 +1,6 @@
-* rx_common.inc - the coil-fed receiver of the function, pce, rails and
-* recovery decks (included after their .param il1 il2 lines): the coil at
-* VIN = {vdd} with the corner's C_RX, a 0 V source for the coil current,
-* TM = 00 through 10 kohm pull-downs, and load resistors sized for il1 and
-* il2 at the rails' targets, each behind a 0 V source for its current.
+* rx_common.inc: the coil-fed receiver at VIN {vdd} with loads il1 and il2
 .include $ROOT/bench/rx_dut.inc
-Xlink acl vdc2 link vin={vdd} crx={alnor_crx}
+Xlink acl vdc2 link vin={vdd} cref={alnor_cref} ph={alnor_ph} i0={alnor_i0*vdd}
 Vic acl ac 0
 Rtm1 tm1 0 10k
 Rtm0 tm0 0 10k

@@ -1,19 +1,18 @@
-* rx_run.inc - the steady-state run of the function, pce and rails decks:
-* 1.3 us to settle from the .ic targets, then 13 carrier periods (0.96 us)
-* that bench/rxmeas.py measures (RX_FROM, RX_PERIODS); only the vectors it
-* needs are saved.
+* rx_run.inc: steady state from the regulated operating point, 0.5 us to
+* settle and 13 periods to measure
+.include $ROOT/bench/hold_preset.inc
+.ic v(vdc1)=3.0 v(vdc2)=1.2
 .control
 set num_threads=1
-save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn)
-tran 0.1n 2.3u 0 0.5n
-let vdc1 = v(vdc1)
-let vdc2 = v(vdc2)
-let ac = v(ac)
+save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn) v(xdut.fp_n) v(xdut.xcore.xsn.sns)
++ v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
+tran 0.1n 1.46u 0 0.5n
+.endc
+.include $ROOT/bench/rx_save.inc
+.control
 let icoil = i(vic)
 let il1 = i(vil1)
 let il2 = i(vil2)
-let rstn = v(xdut.rstn)
-set wr_singlescale
-set wr_vecnames
-wrdata rx.dat vdc1 vdc2 ac icoil il1 il2 rstn
+let fpn = v(xdut.fp_n)
+wrdata rx.dat vdc1 vdc2 ac icoil il1 il2 rstn fpn isn hold4 hold3 hold2 hold1 hold0
 .endc

@@ -174,6 +174,55 @@ def crossings(t, y, level):
     return up, down
 
 
+def sn_conductions(t, isn, t0, t1, on=2e-3, gap=3e-9):
+    """SN's conductions that lie wholly inside [t0, t1]: one (forward, reverse)
+    charge pair per conduction, in coulombs.  isn is positive while SN carries
+    current from GND into AC.  A conduction is a stretch with |isn| above on;
+    stretches less than gap apart belong to one conduction (the current passes
+    through zero at the reversal)."""
+    sel = (t >= t0) & (t <= t1)
+    tt, ii = t[sel], isn[sel]
+    if len(tt) < 4:
+        raise MeasureError("no samples in the window")
+    live = np.abs(ii) > on
+    edges = np.flatnonzero(np.diff(live.astype(int)))
+    starts = [k + 1 for k in edges if live[k + 1]]
+    ends = [k for k in edges if live[k]]
+    if live[0]:
+        starts = [0] + starts
+    if live[-1]:
+        ends = ends + [len(tt) - 1]
+    runs = []
+    for a, b in zip(starts, ends):
+        if runs and tt[a] - tt[runs[-1][1]] < gap:
+            runs[-1][1] = b
+        else:
+            runs.append([a, b])
+    out = []
+    for a, b in runs:
+        if a == 0 or b == len(tt) - 1:
+            continue                      # cut by the window
+        seg_t, seg_i = tt[a - 1:b + 2], ii[a - 1:b + 2]
+        fwd = np.clip(seg_i, 0, None)
+        rev = np.clip(-seg_i, 0, None)
+        out.append((float(np.sum(0.5 * (fwd[1:] + fwd[:-1]) * np.diff(seg_t))),
+                    float(np.sum(0.5 * (rev[1:] + rev[:-1]) * np.diff(seg_t)))))
+    if not out:
+        raise MeasureError("SN did not conduct inside the window")
+    return out
+
+
+def code_from_bits(bits, supply):
+    """The hold code read from its five buffered bits (MSB first), each
+    judged against half its supply."""
+    if len(bits) != 5:
+        raise MeasureError("the hold code has five bits")
+    code = np.zeros_like(bits[0])
+    for b in bits:
+        code = 2 * code + (b > 0.5 * supply)
+    return code
+
+
 def mean_move_mv(t, y, t_step):
     """Move of the rail's mean: 3 to 5 us after a step against the 2 us before
     it (specification, cross-regulation), rounded to whole periods."""
@@ -186,11 +235,48 @@ def mean_move_mv(t, y, t_step):
 
 
 # ---------------------------------------------------------------- benches
+def activity(data, a, b):
+    """What every whole-receiver bench prints over [a, b]: SN's forward and
+    reverse charge per conduction, the hold code's range, AC's minimum and
+    VDC2's band."""
+    t = need(data, "time")
+    sel = (t >= a) & (t <= b)
+    v2 = need(data, "vdc2")
+    cond = sn_conductions(t, need(data, "isn"), a, b)
+    qf = np.array([c[0] for c in cond])
+    qr = np.array([c[1] for c in cond])
+    code = code_from_bits([need(data, f"hold{k}") for k in (4, 3, 2, 1, 0)], v2)
+    return {
+        "sn_qf_nc": 1e9 * float(qf.mean()),
+        "sn_qr_nc": 1e9 * float(qr.mean()),
+        "sn_qr_max_nc": 1e9 * float(qr.max()),
+        "code_min": float(code[sel].min()),
+        "code_max": float(code[sel].max()),
+        "ac_min_v": float(np.min(need(data, "ac")[sel])),
+        "vdc2_min_v": float(np.min(v2[sel])),
+        "vdc2_max_v": float(np.max(v2[sel])),
+    }
+
+
+def drift_pct(t, y, a, n, target):
+    """Change of a rail's mean from the first to the last n // 2 periods of
+    the window of n periods from a, in % of its target."""
+    half = n // 2
+    if half < 2:
+        raise MeasureError("a settle check needs at least four periods")
+    first = mean(t, y, a, a + half * T0)
+    last = mean(t, y, a + (n - half) * T0, a + n * T0)
+    return 100.0 * (last - first) / target
+
+
 def _rx_common(data, t0, n):
     t = need(data, "time")
     a, b = periods(t0, n)
     v1, v2 = need(data, "vdc1"), need(data, "vdc2")
     m1, m2 = mean(t, v1, a, b), mean(t, v2, a, b)
+    d1, d2 = drift_pct(t, v1, a, n, VDC1_T), drift_pct(t, v2, a, n, VDC2_T)
+    if max(abs(d1), abs(d2)) > SETTLE_PCT:
+        raise MeasureError(f"not settled: the rails' means drift {d1:.2f} % and {d2:.2f} % over the window")
     vtank = need(data, "ac") - v2
     icoil = need(data, "icoil")
     pce, pin, pout = pce_pct(t, v1, need(data, "il1"), v2, need(data, "il2"),
@@ -198,22 +284,25 @@ def _rx_common(data, t0, n):
     sel = (t >= a) & (t <= b)
     rst = need(data, "rstn")
     run = sel & (rst > 0.5 * v2)
+    if not run.any():
+        raise MeasureError("the controller was held in reset over the whole window")
+    if np.any(need(data, "fpn")[sel] < 0.5 * v1[sel]):
+        raise MeasureError("fp_n fell inside the window: the receiver left normal running")
     figs = {
         "vdc1_mean_v": m1,
         "vdc2_mean_v": m2,
         "vdc1_err_pct": err_pct(m1, VDC1_T),
         "vdc2_err_pct": err_pct(m2, VDC2_T),
+        "drift1_pct": d1,
+        "drift2_pct": d2,
         "pce_pct": pce,
         "pin_mw": 1e3 * pin,
         "pout_mw": 1e3 * pout,
         "ac_peak_v": float(np.max(data["ac"][sel])),
-        "ac_min_v": float(np.min(data["ac"][sel])),
         "tank_fund_v": fundamental(t, vtank, a, b),
-        "vdc2_min_v": float(np.min(v2[sel])),
-        "vdc2_min_logic_v": float(np.min(v2[run])) if run.any() else float("nan"),
+        "vdc2_min_logic_v": float(np.min(v2[run])),
     }
-    if not run.any():
-        raise MeasureError("the controller was held in reset over the whole window")
+    figs.update(activity(data, a, b))
     figs["rail_err_pct"] = worst(figs["vdc1_err_pct"], figs["vdc2_err_pct"])
     return figs
 
@@ -227,17 +316,37 @@ def bench_recovery(data):
     t_end = t[-1]
     t1 = settle_time(t, need(data, "vdc1"), VDC1_T, 5.0, 0.0, t_end)
     t2 = settle_time(t, need(data, "vdc2"), VDC2_T, 5.0, 0.0, t_end)
-    return {"t1_us": 1e6 * t1, "t2_us": 1e6 * t2, "t_reg_us": 1e6 * worst(t1, t2)}
+    figs = {"t1_us": 1e6 * t1, "t2_us": 1e6 * t2, "t_reg_us": 1e6 * worst(t1, t2)}
+    n = int((t_end - t_end / 2) / T0)
+    figs.update(activity(data, t_end - n * T0, t_end))
+    return figs
 
 
-def bench_xreg(data, steps2, steps1):
-    """steps2: times of VDC2's load steps (VDC1's mean is judged), steps1: of
-    VDC1's load steps (VDC2's mean is judged)."""
+def regulated_before(t, v1, v2, t_step):
+    """Refuses unless every one-period mean of both rails over the 2 us before
+    the step lies within 5 % of its target."""
+    n = int(round(2e-6 / T0))
+    a = t_step - n * T0
+    for y, target, name in ((v1, VDC1_T, "VDC1"), (v2, VDC2_T, "VDC2")):
+        _, means = period_means(t, y, a, t_step)
+        bad = np.abs(means - target) > 0.05 * target
+        if bad.any():
+            k = int(np.nonzero(bad)[0][0])
+            raise MeasureError(f"{name} is not regulated before the step at {t_step:g} s "
+                               f"(period mean {means[k]:.3f} V)")
+
+
+def bench_xreg(data):
+    """The step at XREG_STEPS[0] moves VDC2's load (VDC1's mean is judged),
+    the one at XREG_STEPS[1] moves VDC1's load (VDC2's mean is judged)."""
     t = need(data, "time")
     v1, v2 = need(data, "vdc1"), need(data, "vdc2")
-    d1 = [mean_move_mv(t, v1, s) for s in steps2]
-    d2 = [mean_move_mv(t, v2, s) for s in steps1]
-    return {"dvdc1_mv": worst(*d1), "dvdc2_mv": worst(*d2)}
+    s2, s1 = XREG_STEPS
+    for s in XREG_STEPS:
+        regulated_before(t, v1, v2, s)
+    figs = {"dvdc1_mv": mean_move_mv(t, v1, s2), "dvdc2_mv": mean_move_mv(t, v2, s1)}
+    figs.update(activity(data, s2 - 2e-6, t[-1]))
+    return figs
 
 
 def thresholds(t, rail, test, design, seg):
@@ -348,12 +457,12 @@ def bench_stress(data):
     hi = np.maximum(np.maximum(ac, v1), need(data, "vmax"))
     lo = np.minimum(np.minimum(ac, 0.0), need(data, "vmin"))
     resets = count_falls(t, need(data, "rstn"), 0.6, STRESS_TM01)
-    return {
+    figs = {
         "vdev_max_v": float(np.max((hi - lo)[sel])),
-        "vdc2_max_v": float(np.max(v2[sel])),
-        "ac_min_v": float(np.min(ac[sel])),
         "fp_resets": resets,
     }
+    figs.update(activity(data, STRESS_FROM, t[-1]))
+    return figs
 
 
 FIGURE_BENCHES = {
@@ -361,6 +470,7 @@ FIGURE_BENCHES = {
     "pce": bench_function,
     "rails": bench_function,
     "recovery": bench_recovery,
+    "xreg": bench_xreg,
     "iq": bench_iq,
     "thresholds": bench_thresholds,
     "stress": bench_stress,
@@ -378,9 +488,7 @@ def main(argv):
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "rx.dat")
     try:
         data = load(path)
-        if bench == "xreg":
-            figs = bench_xreg(data, steps2=XREG_STEPS2, steps1=XREG_STEPS1)
-        elif bench in FIGURE_BENCHES:
+        if bench in FIGURE_BENCHES:
             figs = FIGURE_BENCHES[bench](data)
         else:
             raise MeasureError(f"unknown bench {bench}")
@@ -392,31 +500,30 @@ def main(argv):
     return 0
 
 
-# The steady-state decks (function, pce, rails; bench/rx_run.inc): 1.3 us to
-# settle from the .ic targets (the tank builds in about 0.35 us and the VDC2
-# regulator settles in about 1.3 us at tt), then 13 whole carrier periods
-# (0.96 us).
-RX_FROM = 1.3e-6
+# The steady-state decks (function, pce, rails; bench/rx_run.inc) start at
+# the regulated operating point with the hold code preset, settle 0.5 us and
+# measure 13 whole periods; the rails' means may drift at most SETTLE_PCT of
+# their targets from the window's first half to its second.
+RX_FROM = 0.5e-6
 RX_PERIODS = 13
-# The xreg deck's step times (bench/xreg.spice states the same schedule).
-XREG_STEPS2 = (3.0e-6, 13.0e-6)      # VDC2's load 0.5 -> 2.5 mA, and back
-XREG_STEPS1 = (8.0e-6, 18.0e-6)      # VDC1's load 2 -> 0.5 mA, and back
-
+SETTLE_PCT = 0.5
+# The xreg deck's step times (bench/xreg.spice): VDC2's load, then VDC1's.
+XREG_STEPS = (2.5e-6, 7.5e-6)
 # The thresholds deck's segments: TM = 10 ramps VDC1, TM = 11 ramps VDC2.
 THR_SEGMENTS = ((1.0e-6, 5.0e-6), (6.0e-6, 10.0e-6))
 # Design values (rising, falling) at the rail, from the nominal divider ratios,
 # VREF = 0.6 V and the hysteresis network (ip/div1.spice, ip/div2.spice,
 # ip/regcmp.spice state their derivation).
-THR_DESIGN = {"vdc1": (3.0755, 3.0296), "vdc2": (1.1683, 1.1513)}
+THR_DESIGN = {"vdc1": (3.0755, 3.0296), "vdc2": (1.2092, 1.1910)}
 # The bias deck's rail (VDC1's target, ramped 0 -> 3.0 V in 1 us).
 BIAS_RAIL = 3.0
 # The divthr deck's segments: VDC1's ramp, then VDC2's.
 DIV_SEGMENTS = ((0.5e-6, 40.0e-6), (40.5e-6, 80.0e-6))
 # The fpclamp deck: peaks from 1 us (after the start from .ic).
 FP_FROM = 1.0e-6
-# The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.5 to 5 us.
+# The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.0 to 3.5 us.
 STRESS_FROM = 0.2e-6
-STRESS_TM01 = (2.6e-6, 5.0e-6)
+STRESS_TM01 = (2.1e-6, 3.5e-6)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

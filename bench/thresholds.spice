@@ -9,7 +9,8 @@ ALNOR thresholds - freewheel-mode regulation thresholds read at the TEST pin
 * rxmeas.py reads the rail voltage where TEST rises and falls in each
 * segment and prints the worst error against the design values.
 .include $ROOT/bench/rx_dut.inc
-Xlink ac vdc2 link vin=0 crx={alnor_crx}
+.include $ROOT/bench/ctrl_reset.inc
+Xlink ac vdc2 link vin=0 cref={alnor_cref}
 Vt1 tm1s 0 pwl(0 0 0.1u 0 0.11u 1.2)
 Rtm1 tm1s tm1 1k
 Vt0 tm0s 0 pwl(0 0 5.4u 0 5.41u 1.2)

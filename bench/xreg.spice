@@ -1,34 +1,35 @@
-ALNOR xreg - cross-regulation: one rail's load steps, the other rail's mean
-* VIN = {vdd}.  Four load steps, each with 2 us before it and 3 to 5 us
-* after it (the window after one step is the window before the next):
-*   3 us  VDC2's load 0.5 -> 2.5 mA   (VDC1 at 2 mA)      judges VDC1's mean
-*   8 us  VDC1's load 2 -> 0.5 mA     (VDC2 at 2.5 mA)    judges VDC2's mean
-*  13 us  VDC2's load 2.5 -> 0.5 mA   (VDC1 at 0.5 mA)    judges VDC1's mean
-*  18 us  VDC1's load 0.5 -> 2 mA     (VDC2 at 0.5 mA)    judges VDC2's mean
-* (bench/rxmeas.py holds the same schedule).  Each step is a second load
-* whose conductance ramps in 10 ns.
+ALNOR xreg - each rail's mean across the other rail's load step
+* xreg_step 1: VDC2's load 0.5 -> 2.5 mA at 2.5 us (VDC1 at 0.5 mA), then
+* VDC1's 0.5 -> 2 mA at 7.5 us; xreg_step 2: the same steps falling from
+* (2, 2.5) mA.  Each step switches a second load whose conductance ramps in
+* 10 ns.  il1 and il2 are the starting loads, for the hold code's preset.
+.param il1={xreg_step == 1 ? 0.5e-3 : 2.0e-3}
+.param il2={xreg_step == 1 ? 0.5e-3 : 2.5e-3}
+.param s0={xreg_step == 1 ? 0 : 1}
 .include $ROOT/bench/rx_dut.inc
-Xlink acl vdc2 link vin={vdd} crx={alnor_crx}
+.include $ROOT/bench/hold_preset.inc
+Xlink acl vdc2 link vin={vdd} cref={alnor_cref} ph={alnor_ph} i0={alnor_i0*vdd}
 Vic acl ac 0
 Rtm1 tm1 0 10k
 Rtm0 tm0 0 10k
-* base loads: 0.5 mA at each rail's target
+
+* base loads 0.5 mA, stepped loads 2.0 mA on VDC2 and 1.5 mA on VDC1
 RL1 vdc1 0 6k
 RL2 vdc2 0 2.4k
-* stepped loads: +1.5 mA on VDC1 (2 kohm at 3.0 V), +2.0 mA on VDC2 (600 ohm)
-Vs1 s1 0 pwl(0 1 8u 1 8.01u 0 18u 0 18.01u 1)
-Vs2 s2 0 pwl(0 0 3u 0 3.01u 1 13u 1 13.01u 0)
-BL1 vdc1 0 I = v(vdc1)*v(s1)/2000
+Vs2 s2 0 pwl(0 {s0} 2.5u {s0} 2.51u {1-s0})
+Vs1 s1 0 pwl(0 {s0} 7.5u {s0} 7.51u {1-s0})
 BL2 vdc2 0 I = v(vdc2)*v(s2)/600
+BL1 vdc1 0 I = v(vdc1)*v(s1)/2000
+
 .ic v(vdc1)=3.0 v(vdc2)=1.2
 .control
 set num_threads=1
-save v(vdc1) v(vdc2)
-tran 0.1n 23.05u 0 0.5n
-let vdc1 = v(vdc1)
-let vdc2 = v(vdc2)
-set wr_singlescale
-set wr_vecnames
-wrdata rx.dat vdc1 vdc2
+save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
++ v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
+tran 0.1n 12.52u 0 0.5n
+.endc
+.include $ROOT/bench/rx_save.inc
+.control
+wrdata rx.dat vdc1 vdc2 ac rstn isn hold4 hold3 hold2 hold1 hold0
 .endc
 .end

@@ -1,64 +1,94 @@
-* acmp_n - ALNOR active-diode comparator for SN: AC against GND.
-* Ports: ac gnd vmin vdc1 vdc2 en_n ib out_n
-*   en_n : 0..VDC2 logic from ctrl. HIGH = active (trip at AC = -Voff),
-*          LOW = clamp mode (trip about 0.3 V below GND).
-*   ib   : 5 uA sourced into the pin; sunk here in a diode-connected NMOS.
-*   out_n: 0..VDC1 logic to sw_n in_n, HIGH = SN on.
-* Common-gate input: MN1 (source at AC) against the reference MN2 (source at
-* GND), equal size, near weak inversion at I0 = 10 uA. Measured static trip
-* (tt, DC): AC = -25 mV (I0*Rn = 60 mV less the mirrors' output-conductance
-* error). MN2 is diode-connected through a resistor string (gate at the top
-* node t), so the lower nodes sit I0*R below its gate: MN1n on u trips at AC = -I0*Rn (fixed offset for the
-* comparator and driver delay, so SN turns off before the current reverses);
-* MN1c on bb trips at AC = -I0*(Rn+Rc) (clamp mode).
-* Push-pull current-mode output: the selected MN1 current, mirrored x6 by
-* PMOS, pulls o2 up against 6*I0 pulled down by an NMOS mirror; the first
-* inverter trips high (~2 V) so the falling o2 (turn-off) needs little charge.
-* en_n is shifted to VDC1 level by a cross-coupled latch (no static current).
-* Supply: static 30 uA from VDC1 (+ the 5 uA of ib); the o2 stage draws 60 uA
-* only while AC is near or below the trip. vmin is not used (port order).
-.subckt acmp_n ac gnd vmin vdc1 vdc2 en_n ib out_n
-* bias: ib diode, x2 into a PMOS diode, PMOS sources of I0
+* acmp_n: SN's active-diode comparator and hold
+.subckt acmp_n ac gnd vmin vdc1 vdc2 hold4 hold3 hold2 hold1 hold0 ib out_n
+* vmin and vdc2 are unused, kept for the common port order
+
+* bias
 XMb ib ib gnd gnd sg13_hv_nmos w=2u l=2u
-XMm pg ib gnd gnd sg13_hv_nmos w=4u l=2u ng=2                 ; 10 uA
-XMpd pg pg vdc1 vdc1 sg13_hv_pmos w=8u l=1u ng=2
-XMps t pg vdc1 vdc1 sg13_hv_pmos w=8u l=1u ng=2                ; I0 = 10 uA
-XMps2 nb pg vdc1 vdc1 sg13_hv_pmos w=8u l=1u ng=2              ; 10 uA
-XMnb nb nb gnd gnd sg13_hv_nmos w=1u l=0.45u                  ; pull-down bias diode
-* reference branch: I0 -> t -Rn- u -Rc- bb -> MN2 (gate t)
-XRn t u gnd rhigh w=0.5u l=1.7u                               ; ~6 kohm: Voff ~ 60 mV
-XRc u bb gnd rhigh w=0.5u l=1.2u                              ; ~4 kohm: clamp step ~0.04 V
-* (first cut: the turn-on delay on the steep free lobe adds ~0.24 V, so the
-* static clamp trip must sit near -0.07 V for AC to stay near -0.3 V)
-XMN2 bb t gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
-XCu u gnd cap_cmim w=12u l=12u                                ; ~0.22 pF, holds u
-XCb bb gnd cap_cmim w=12u l=12u
-* input devices (source at AC)
-XMN1n an u ac gnd sg13_hv_nmos w=20u l=0.45u ng=2             ; active trip
-XMN1c ac2 bb ac gnd sg13_hv_nmos w=20u l=0.45u ng=2           ; clamp trip
-XMPan an an vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u               ; also limits MN1's peak
-XMPac ac2 ac2 vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
-* mirrors x6 onto o2, each through its enable switch (VDC1 level, low = on)
-XMSn sn enh_b vdc1 vdc1 sg13_hv_pmos w=12u l=0.45u ng=2
-XMPbn o2 an sn vdc1 sg13_hv_pmos w=12u l=0.45u ng=2
-XMSc sc enh vdc1 vdc1 sg13_hv_pmos w=12u l=0.45u ng=2
-XMPbc o2 ac2 sc vdc1 sg13_hv_pmos w=12u l=0.45u ng=2
-* reference pull-down 6*I0 on o2
-XMNI o2 nb gnd gnd sg13_hv_nmos w=6u l=0.45u
-* level shifter en_n (0..VDC2) -> enh / enh_b (0..VDC1)
-XMep enb en_n vdc2 vdc2 sg13_hv_pmos w=2u l=0.45u
-XMen enb en_n gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMl1n enh_b en_n gnd gnd sg13_hv_nmos w=4u l=0.45u
-XMl2n enh enb gnd gnd sg13_hv_nmos w=4u l=0.45u
-XMl1p enh_b enh vdc1 vdc1 sg13_hv_pmos w=0.5u l=1u
-XMl2p enh enh_b vdc1 vdc1 sg13_hv_pmos w=0.5u l=1u
-* output: o2 high -> out_n high; first inverter skewed (trip ~2 V)
-XMo1p o3 o2 vdc1 vdc1 sg13_hv_pmos w=4u l=0.45u
-XMo1n o3 o2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u
-XMo2p o4 o3 vdc1 vdc1 sg13_hv_pmos w=3u l=0.45u
-XMo2n o4 o3 gnd gnd sg13_hv_nmos w=1.5u l=0.45u
-XMo3p o5 o4 vdc1 vdc1 sg13_hv_pmos w=6u l=0.45u
-XMo3n o5 o4 gnd gnd sg13_hv_nmos w=3u l=0.45u
-XMo4p out_n o5 vdc1 vdc1 sg13_hv_pmos w=16u l=0.45u ng=2
-XMo4n out_n o5 gnd gnd sg13_hv_nmos w=8u l=0.45u
+XMm pg ib gnd gnd sg13_hv_nmos w=4u l=2u
+XMpd pg pg vdc1 vdc1 sg13_hv_pmos w=4u l=2u
+XMps va pg vdc1 vdc1 sg13_hv_pmos w=4u l=2u
+
+* reference branch
+XRon va t gnd rhigh w=0.5u l=7u                            ; turn-on offset
+XMN2 t t gnd gnd sg13_hv_nmos w=4u l=0.45u
+XCa va gnd cap_cmim w=8u l=8u
+XCt t gnd cap_cmim w=8u l=8u
+
+* turn-on comparator
+XMN1a an va ac gnd sg13_hv_nmos w=4u l=0.45u
+XMPa an pg vdc1 vdc1 sg13_hv_pmos w=4u l=2u
+
+* reversal comparator
+XMN1b bn t ac gnd sg13_hv_nmos w=2u l=0.45u
+XMPb bn pg vdc1 vdc1 sg13_hv_pmos w=6u l=2u                ; trips below ground: early decision
+
+* comparator outputs
+XMap a an vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u              ; trips high: fast turn-on
+XMan a an gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMabp ab a vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
+XMabn ab a gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMbp b bn vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u            ; trips low: early decision
+XMbn b bn gnd gnd sg13_hv_nmos w=2u l=0.45u
+
+* arm latch
+* Set once AC has been below ground, cleared when AC is above the turn-on
+* threshold again, so the early turn-on never fights the turn-off decision.
+* A weak forward current may never take AC below the reversal trip: the
+* latch is then set about 3 ns after turn-on, so the hold still starts.
+XMl1p l1 ab vdc1 vdc1 sg13_hv_pmos w=1u l=0.45u
+XMl2p arm armb l1 vdc1 sg13_hv_pmos w=1u l=0.45u
+XMl1n arm ab gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMl2n arm armb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMl3p l2 b vdc1 vdc1 sg13_hv_pmos w=1.5u l=0.45u
+XMl5p l3 ad l2 vdc1 sg13_hv_pmos w=1.5u l=0.45u
+XMl4p armb arm l3 vdc1 sg13_hv_pmos w=1.5u l=0.45u
+XMl3n armb b gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMl5n armb ad gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XMl4n armb arm gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+
+* arming delay
+XMtp adb a vdc1 vdc1 sg13_hv_pmos w=1u l=0.45u
+XMtn adb a gnd gnd sg13_hv_nmos w=0.5u l=10u
+XCad adb gnd cap_cmim w=5u l=5u
+XMdp2 ad adb vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
+XMdn2 ad adb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+
+* request: low while SN should conduct
+XMq1p reqb a vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
+XMq2p q1 armb vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
+XMq3p reqb b q1 vdc1 sg13_hv_pmos w=2u l=0.45u
+XMq1n reqb a q2 gnd sg13_hv_nmos w=3u l=0.45u
+XMq2n q2 armb gnd gnd sg13_hv_nmos w=3u l=0.45u
+XMq3n q2 b gnd gnd sg13_hv_nmos w=3u l=0.45u
+
+* hold ramp
+* The long NMOS discharges the ramp at about 19 uA with its gate at VDC1;
+* process and temperature cancel in its current at the slow_cold and
+* fast_hot corners, which a bias-mirrored sink would not do.
+XMrp ramp reqb vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
+XMrn ramp reqb gnd gnd sg13_hv_nmos w=0.5u l=10u
+
+* binary ramp capacitors
+* Each hold bit grounds the bottom plate of its capacitor; an unselected
+* plate floats and follows the ramp, so the bits need no level shifting.
+XC0 ramp p0 cap_cmim w=1.42u l=1.42u
+XC1 ramp p1 cap_cmim w=2.0u l=2.0u
+XC2 ramp p2 cap_cmim w=2.86u l=2.86u
+XC3 ramp p3 cap_cmim w=4.06u l=4.06u
+XC4 ramp p4 cap_cmim w=5.78u l=5.78u
+XS0 p0 hold0 gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XS1 p1 hold1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XS2 p2 hold2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XS3 p3 hold3 gnd gnd sg13_hv_nmos w=1u l=0.45u
+XS4 p4 hold4 gnd gnd sg13_hv_nmos w=1u l=0.45u
+
+* ramp detector
+XMdp done ramp vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
+XMdn done ramp gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+
+* output: on at once with the request, off after the ramp
+XMop out_n reqb vdc1 vdc1 sg13_hv_pmos w=8u l=0.45u
+XMop2 out_n done vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
+XMon out_n reqb o1 gnd sg13_hv_nmos w=4u l=0.45u
+XMon2 o1 done gnd gnd sg13_hv_nmos w=4u l=0.45u
 .ends acmp_n

@@ -1,24 +1,36 @@
-* div1.spice - ALNOR compensated feedback divider for VDC1 (to regcmp 1).
-* Ports: vdc1 vfb gnd
-* Ten rhigh units in series, all 1 um wide, laid out as one matched array:
-*   bottom leg (vfb-gnd): 2 units of 68.5 um; top leg (vdc1-vfb): 8 units of 70 um
-*   nominal ratio r1 = 2*68.5 / (2*68.5 + 8*70) = 137/697 = 0.196557
-*   (centre 3.05 V: VDC1 is sampled at the bottom of its sawtooth, a quarter
-*   period before SP conducts, so the threshold sits above the 3.0 V mean
-*   target; the idealised study, model/study, puts the mean 0.1-0.17 V under
-*   the sampled threshold at full load)
-*   total about 1.0 Mohm: 3.0 uA at VDC1 = 3.0 V
-* Compensation (cmim across each leg in inverse ratio, C_top*R_top =
-* C_bot*R_bot) so that vfb follows the rail at 13.56 MHz and above: with the
-* regcmp input (about 40 fF) on vfb, C_bot = 1.95 + 0.05 pF and
-* C_top = 2.0 pF * 137/560 = 0.49 pF. rhigh's tempco and corner cancel in r1.
+* div1: VDC1's compensated divider and the VDC2-referred node it is compared with
+* Ports: vdc1 vdc2 vref vfb vrefx gnd
+*   vfb    a*VDC1, to regcmp 1's vfb pin
+*   vrefx  a*VDC2 + c*VREF, to regcmp 1's vref pin, with a = 0.19656, c = 0.6069
+* Regcmp 1 thus decides on VDC1 - VDC2 = (c/a)*VREF = 1.853 V: a positive lobe
+* skipped while SN's hold raises VDC2 does not lower VDC1's threshold.
 *
-* Design thresholds at the rail (from r1 and regcmp's hysteresis ratio
-* k = 1/133, VREF = 0.6 V, VDC2 = 1.2 V as the output-high level):
-*   rising  (rail up, regcmp out goes high): (VREF + k*(VDC2-VREF))/r1 = 3.0755 V
-*   falling (rail down, out goes low)      :  VREF*(1-k)/r1            = 3.0296 V
-*   centre 3.0525 V, hysteresis +-0.75 % of the rail.
-.subckt div1 vdc1 vfb gnd
+* vfb: ten rhigh units (1 um wide, one matched array with the vrefx legs)
+*   top 8 x 70 um, bottom 2 x 68.5 um: a = 137/697 = 0.19656, about 1.0 Mohm
+* vrefx: three legs of the same units
+*   VDC2 to vrefx 3 x 70 um, vrefx to gnd 3 x 70 um, VREF to vrefx 1 x 68 um:
+*   a2 = 68/346 = 0.19653 (= a within 0.02 %), c = 210/346 = 0.60694,
+*   Thevenin 41.3 um of rhigh (58.5 kohm). At VDC2 = 2*VREF the node sits at
+*   VREF, so VREF carries only the hysteresis current (under 0.1 uA at
+*   VDC2 = 1.2 V, 0.25 uA at 1.32 V); VDC2 gives 2.0 uA, VDC1 3.0 uA.
+* Compensation: cmim across each leg in inverse ratio, so both nodes follow
+* their rails at 13.56 MHz. With about 0.05 pF of comparator input on each
+* node: vfb top 0.49 pF, bottom 1.95 + 0.05 pF; vrefx from VDC2 0.49 pF, to
+* gnd 1.95 + 0.05 pF, none on VREF (VREF stays quiet, and the node's ratio
+* to VDC2 is set by the two capacitors alone).
+*
+* Hysteresis: regcmp's RA (10 um) and RF (4 x feedback_length) sit behind the
+* node's Thevenin resistance, so k = (41.3 + 10)/(41.3 + 10 + 4*L) in um of
+* rhigh. Regcmp 1 takes feedback_length=1692u, which gives k = 1/133 as in
+* regcmp 2 (51.3 um against 6768 um).
+* Design thresholds (VDC2 is also the comparator's output-high level):
+*   falling: VDC1 = (1-k)*(a2*VDC2 + c*VREF)/a
+*   rising:  VDC1 = falling + k*VDC2/a
+*   at VDC2 = 1.2 V, VREF = 0.6 V: rising 3.0755 V, falling 3.0296 V
+*   (VDC1 - VDC2 = 1.8755 / 1.8296 V, centre 1.8526 V)
+*   A change of VDC2 moves the centre by 1.2 % of itself (the hysteresis
+*   term), 1.2 mV for 0.1 V.
+.subckt div1 vdc1 vdc2 vref vfb vrefx gnd
 * top leg, 8 units
 XRT1 vdc1 t1 gnd rhigh w=1u l=70u
 XRT2 t1 t2 gnd rhigh w=1u l=70u
@@ -34,4 +46,18 @@ XRB2 b1 gnd gnd rhigh w=1u l=68.5u
 * compensation: top 18 x 18 um (0.49 pF), bottom 36 x 36 um (1.95 pF)
 XCT vdc1 vfb cap_cmim w=18u l=18u
 XCB vfb gnd cap_cmim w=36u l=36u
+
+* VDC2 leg, 3 units
+XRV1 vdc2 v1 gnd rhigh w=1u l=70u
+XRV2 v1 v2 gnd rhigh w=1u l=70u
+XRV3 v2 vrefx gnd rhigh w=1u l=70u
+* ground leg, 3 units
+XRG1 vrefx g1 gnd rhigh w=1u l=70u
+XRG2 g1 g2 gnd rhigh w=1u l=70u
+XRG3 g2 gnd gnd rhigh w=1u l=70u
+* VREF leg, 1 unit
+XRR vref vrefx gnd rhigh w=1u l=68u
+* compensation, as the vfb divider's
+XCV vdc2 vrefx cap_cmim w=18u l=18u
+XCG vrefx gnd cap_cmim w=36u l=36u
 .ends div1

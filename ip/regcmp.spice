@@ -21,13 +21,15 @@
 *   out high: vfb threshold = vref*(1 - k)            (falling)
 *   with VDC2 = 1.2 V and vref = 0.6 V: 0.6045 V / 0.5955 V (+-0.75 %).
 * vref sees only RA+RF (about 1.8 Mohm) to fb: +-0.33 uA at most.
+* feedback_length sets each RF unit; regcmp 1 sits behind div1's vrefx node
+* (58.5 kohm) and takes 1692u to keep k = 1/133 (ip/div1.spice).
 * Measured (bench/blk_regcmp.spice, tt, schematic): thresholds 0.6045 /
 * 0.5948 V, delay 7.8 / 8.2 ns at 10 mV past each threshold (from 10 mV past
 * the other one), 19.0 uA including the 5 uA ib (mean of both output states).
 * slow_cold 9.0 / 9.8 ns, 15.6 uA; fast_hot 6.8 / 6.7 ns, 24.7 uA.
 * Mismatch (12 seeds, tt): offset sigma about 4 mV, above the 8 mV (3 sigma)
 * budget: stage 2 (M5/M7, M6/M8) is divided only by stage 1's gain of about 4.
-.subckt regcmp vfb vref vdd vdd2 vss ib out
+.subckt regcmp vfb vref vdd vdd2 vss ib out params: feedback_length=330u
 * ---- bias: ib into a diode, mirrored to PMOS gate lines on VDC1 and VDC2 ----
 XMB0 ib ib vss vss sg13_hv_nmos w=4u l=2u
 * about 0.3 uA into the VDC1 PMOS diode (long L: small current)
@@ -63,8 +65,8 @@ XMF1 fb out vdd2 vdd2 sg13_hv_pmos w=1u l=0.4u
 XMF2 fb out vss vss sg13_hv_nmos w=0.5u l=0.45u
 * ---- hysteresis network: unit rhigh 1u x 10u (about 13.8 kohm) ----
 XRA vref vrh vss rhigh w=1u l=10u
-XRF1 vrh rf1 vss rhigh w=1u l=330u
-XRF2 rf1 rf2 vss rhigh w=1u l=330u
-XRF3 rf2 rf3 vss rhigh w=1u l=330u
-XRF4 rf3 fb vss rhigh w=1u l=330u
+XRF1 vrh rf1 vss rhigh w=1u l={feedback_length}
+XRF2 rf1 rf2 vss rhigh w=1u l={feedback_length}
+XRF3 rf2 rf3 vss rhigh w=1u l={feedback_length}
+XRF4 rf3 fb vss rhigh w=1u l={feedback_length}
 .ends regcmp

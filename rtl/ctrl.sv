@@ -1,48 +1,12 @@
-// ctrl - ALNOR phase controller (PPFM), sg13g2_stdcell, powered from VDC2.
+// ALNOR phase controller
 //
-// Inputs (0..VDC2 logic levels, see docs/interfaces.md):
-//   clk   recovered carrier, high while AC > VDC2 (13.56 MHz)
-//   vfb1  VDC1 regulation comparator, high = VDC1 above its threshold (full)
-//   vfb2  VDC2 regulation comparator, high = VDC2 above its threshold (full)
-//   rstn  low = controller in reset; from the start-up rail detector alone,
-//         asynchronous to clk
-//   tm1, tm0  static test-mode pins
-// Outputs:
-//   en_p   high = SP's active diode may conduct; low = clamp mode
-//   en_n   high = SN's active diode may conduct; low = clamp mode
-//   s_ovp  high = tank shunt on (P4 freewheel, or freewheel test mode)
-//   fp_req high = request forced passive doubling from the start-up block
-//   test   freewheel test mode: the selected regulation comparator
-//
-// Modes (TM = {tm1, tm0}):
-//   reset (rstn low, asynchronous, wins over every mode):
-//       en_p = en_n = 1 (ready for P1), s_ovp = 0, fp_req = 1, test per TM.
-//   00  normal PPFM. EN_P <= !VFB1 on CLK's rising edge, EN_N <= !VFB2 on
-//       CLK's falling edge (each rail sampled just before its own switch
-//       conducts), S_OVP <= VFB1 & VFB2 on the rising edge (P4: both rails
-//       full, the tank is shorted for that period).
-//   01  forced passive: fp_req = 1, s_ovp = 0 (combinational entry).
-//   1x  freewheel test: en_p = en_n = 0 (clamp mode), s_ovp = 1, fp_req = 0,
-//       test = VFB1 (10) or VFB2 (11). These outputs are combinational from
-//       tm1/tm0/vfb and gated only by the raw rstn: they need no CLK edge and
-//       do not wait for the reset synchroniser (the tester supplies the rails
-//       from DC sources and the coil is undriven). test = 0 in TM = 0x.
-//
-// Leaving reset, and leaving any test mode into 00: the controller sits in
-// forced passive with en_p = en_n = 1 and s_ovp = 0, and fp_req is cleared at
-// a CLK rising edge, so the receiver leaves passive into P1 synchronously.
-// After rstn rises the clearing edge is the third rising edge (two edges in
-// the reset synchroniser, one in the fp flop). fp_req is an output only: it
-// never resets the controller itself.
-//
-// tm1/tm0 are static pins, sampled by one flop (fp_q) only; they are not
-// meant to change while the receiver runs at full power.
-//
-// Not in this cut: a watchdog that leaves P4 after two missing CLK edges
-// (design review R3). Detecting a missing edge needs a time base that the
-// controller does not have (its only clock is the recovered carrier, which is
-// exactly what stops); it has to come from an analog timer (e.g. a leaky
-// integrator on S_OVP in the ovp block) or a local oscillator.
+// The controller enables SP from VDC1's window at CLK's rising edge and sets
+// SN's steering hold from VDC2's window, sampled at CLK's falling edge. The
+// hold is an up/down integrator of that sample, stepped every second period,
+// plus a kick of two steps from the latest sample; after reset or forced
+// passive it first acquires in steps of four until the sample changes. The
+// tank shunt is requested only when VDC1 is full, the code is at its top and
+// VDC2 is still full; test modes override the outputs without a clock.
 
 `timescale 1ns / 1ps
 
@@ -54,13 +18,19 @@ module ctrl (
     input  logic tm1,
     input  logic tm0,
     output logic en_p,
-    output logic en_n,
+    output logic hold4,
+    output logic hold3,
+    output logic hold2,
+    output logic hold1,
+    output logic hold0,
     output logic s_ovp,
     output logic fp_req,
     output logic test
 );
 
-  // Reset synchroniser: asynchronous assertion, release on CLK's rising edge.
+  localparam logic [4:0] RESET_CODE = 5'd20;
+
+  // reset synchroniser
   logic rst_s1, rst_sync_n;
 
   always_ff @(posedge clk or negedge rstn) begin
@@ -73,21 +43,58 @@ module ctrl (
     end
   end
 
-  // Any mode other than normal (00) parks the sequencer in passive/P1.
-  logic tm_any;
+  // forced passive
+  logic tm_any, fp_q, run;
   assign tm_any = tm1 | tm0;
+  assign run    = ~fp_q & ~tm_any;
 
-  // fp_q: forced-passive state of the sequencer, set in reset, cleared at a
-  // CLK rising edge once the synchronised reset is released in TM = 00.
-  logic fp_q;
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) fp_q <= 1'b1;
     else             fp_q <= tm_any;
   end
 
-  // Phase registers. While fp_q is set they hold P1 (en_p = en_n = 1) and
-  // the shunt off, so the first period after passive is P1.
-  logic en_p_q, s_ovp_q, en_n_q;
+  // hold code at the falling edge
+  logic [4:0] code;
+  logic       sample, valid, acquire, odd;
+  logic [5:0] code_up, code_down;
+
+  assign code_up   = {1'b0, code} + (acquire ? 6'd4 : 6'd1);
+  assign code_down = {1'b0, code} - (acquire ? 6'd4 : 6'd1);
+
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      code    <= RESET_CODE;
+      sample  <= 1'b0;
+      valid   <= 1'b0;
+      acquire <= 1'b1;
+      odd     <= 1'b0;
+    end else if (run) begin
+      sample <= vfb2;
+      valid  <= 1'b1;
+      odd    <= ~odd;
+      if (acquire || odd) begin
+        if (vfb2) code <= code_up[5] ? 5'd31 : code_up[4:0];
+        else      code <= code_down[5] ? 5'd0 : code_down[4:0];
+      end
+      if (acquire && valid && vfb2 != sample) acquire <= 1'b0;
+    end else if (fp_q) begin
+      valid   <= 1'b0;
+      acquire <= 1'b1;
+    end
+  end
+
+  // kick
+  logic [4:0] hold;
+  logic [5:0] kick_up, kick_down;
+  assign kick_up   = {1'b0, code} + 6'd2;
+  assign kick_down = {1'b0, code} - 6'd2;
+
+  assign hold = !valid ? code
+              : sample ? (kick_up[5] ? 5'd31 : kick_up[4:0])
+              : (kick_down[5] ? 5'd0 : kick_down[4:0]);
+
+  // SP window and tank shunt at the rising edge
+  logic en_p_q, s_ovp_q;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -95,18 +102,17 @@ module ctrl (
       s_ovp_q <= 1'b0;
     end else begin
       en_p_q  <= fp_q | ~vfb1;
-      s_ovp_q <= ~fp_q & vfb1 & vfb2;
+      s_ovp_q <= ~fp_q & vfb1 & valid & sample & (code == 5'd31);
     end
   end
 
-  always_ff @(negedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) en_n_q <= 1'b1;
-    else             en_n_q <= fp_q | ~vfb2;
-  end
+  // Outputs: the freewheel test modes act without a clock edge, so they are
+  // combinational from the pins and gated only by the raw rstn.
+  logic freewheel;
+  assign freewheel = rstn & tm1;
 
-  // Outputs: combinational mode overrides, raw rstn wins over everything.
   assign en_p   = ~rstn | (~tm1 & en_p_q);
-  assign en_n   = ~rstn | (~tm1 & en_n_q);
+  assign {hold4, hold3, hold2, hold1, hold0} = freewheel ? 5'd0 : hold;
   assign s_ovp  = rstn & (tm1 | (~tm0 & s_ovp_q));
   assign fp_req = ~rstn | (~tm1 & (tm0 | fp_q));
   assign test   = tm1 & (tm0 ? vfb2 : vfb1);

@@ -34,20 +34,45 @@ def write(path, cols):
             fh.write(" ".join(f"{v:.12e}" for v in row) + "\n")
 
 
+def sn_pulses(t, qf=0.6e-9, qr=0.25e-9, start=0.45, width=0.25):
+    """SN's current: in each period a forward half-sine then a reverse one,
+    with set charges (a half-sine of peak I over time w carries 2 I w / pi)."""
+    ph = (t / T0) % 1.0
+    w = width * T0
+    i_f = qf * math.pi / (2 * w)
+    i_r = qr * math.pi / (2 * w)
+    x = (ph - start) * T0
+    fwd = np.where((x >= 0) & (x < w), i_f * np.sin(math.pi * x / w), 0.0)
+    y = x - w
+    rev = np.where((y >= 0) & (y < w), -i_r * np.sin(math.pi * y / w), 0.0)
+    return fwd + rev
+
+
+def hold_bits(t, code, supply=1.2):
+    """Five buffered bits (hold4 .. hold0) of a code that may vary in time."""
+    code = np.broadcast_to(np.asarray(code), t.shape)
+    return {f"hold{k}": np.where((code >> k) & 1, supply, 0.0) for k in range(5)}
+
+
 def receiver_case(v1=3.0, v2=1.2, r1=1500.0, r2=480.0, amp=1.8, icoil_amp=0.02,
                   phase=0.0, t_end=3.2e-6):
     """A receiver in steady state: DC rails with a one-period ripple, a sine
-    tank and a coil current at a set phase to it."""
+    tank, a coil current at a set phase to it, SN's pulses and a hold code
+    that moves between 17 and 21."""
     t = grid(t_end)
     rip = 0.05 * np.sin(W * t)                  # zero mean over whole periods
     vdc1 = v1 + rip
     vdc2 = v2 + 0.5 * rip
     vac = vdc2 + amp * np.sin(W * t)
     ic = icoil_amp * np.sin(W * t + phase)
-    return {
+    code = np.where(t < 1.0e-6, 17, 21)
+    case = {
         "time": t, "vdc1": vdc1, "vdc2": vdc2, "ac": vac, "icoil": ic,
         "il1": vdc1 / r1, "il2": vdc2 / r2, "rstn": np.full_like(t, 1.2),
+        "isn": sn_pulses(t), "fpn": vdc1.copy(),
     }
+    case.update(hold_bits(t, code))
+    return case
 
 
 def test_mean_of_sine_over_whole_periods_is_its_offset():
@@ -105,6 +130,59 @@ def test_function_rail_error_picks_the_worse_rail_either_way(v1, v2, expect):
     assert figs["tank_fund_v"] == pytest.approx(1.8, rel=3e-3)
 
 
+def test_function_prints_sn_charges_code_range_and_vdc2_band():
+    figs = rx.bench_function(receiver_case())
+    assert figs["sn_qf_nc"] == pytest.approx(0.6, rel=0.02)
+    assert figs["sn_qr_nc"] == pytest.approx(0.25, rel=0.02)
+    assert figs["code_min"] == 17 and figs["code_max"] == 21
+    assert figs["vdc2_max_v"] == pytest.approx(1.2 + 0.025, abs=1e-3)
+    assert figs["vdc2_min_v"] == pytest.approx(1.2 - 0.025, abs=1e-3)
+    assert figs["ac_min_v"] == pytest.approx(1.2 - 0.025 - 1.8, abs=0.005)
+
+
+def test_sn_charges_forward_and_reverse_not_swapped():
+    t = grid(1e-6)
+    cond = rx.sn_conductions(t, sn_pulses(t, qf=0.3e-9, qr=0.5e-9), 0.0, 1e-6)
+    assert len(cond) in (12, 13)               # whole conductions only
+    assert all(c[0] == pytest.approx(0.3e-9, rel=0.02) for c in cond)
+    assert all(c[1] == pytest.approx(0.5e-9, rel=0.02) for c in cond)
+    with pytest.raises(rx.MeasureError):
+        rx.sn_conductions(t, np.zeros_like(t), 0.0, 1e-6)
+
+
+def test_code_from_bits_msb_first():
+    t = np.linspace(0, 1, 8)
+    bits = hold_bits(t, np.array([0, 1, 2, 4, 8, 16, 19, 31]))
+    code = rx.code_from_bits([bits[f"hold{k}"] for k in (4, 3, 2, 1, 0)], np.full_like(t, 1.2))
+    assert list(code) == [0, 1, 2, 4, 8, 16, 19, 31]
+    with pytest.raises(rx.MeasureError):
+        rx.code_from_bits([bits["hold0"]], 1.2)
+
+
+def test_function_refuses_a_drifting_rail():
+    case = receiver_case()
+    t = case["time"]
+    case["vdc1"] = case["vdc1"] + 0.03 * (t - 0.5e-6) / 1e-6     # 30 mV/us still rising
+    with pytest.raises(rx.MeasureError, match="not settled"):
+        rx.bench_function(case)
+
+
+def test_function_refuses_forced_passive_in_the_window():
+    case = receiver_case()
+    t = case["time"]
+    case["fpn"] = np.where((t > 1.0e-6) & (t < 1.05e-6), 0.0, case["fpn"])
+    with pytest.raises(rx.MeasureError, match="fp_n"):
+        rx.bench_function(case)
+
+
+def test_function_needs_sn_current_and_code():
+    for name in ("isn", "hold3", "fpn"):
+        case = receiver_case()
+        del case[name]
+        with pytest.raises(rx.MeasureError):
+            rx.bench_function(case)
+
+
 def test_function_needs_the_logic_running():
     case = receiver_case()
     case["rstn"] = np.zeros_like(case["time"])
@@ -118,11 +196,13 @@ def test_settle_time_of_a_step_and_of_a_late_rail():
     ts = rx.settle_time(t, rail, 3.0, 5.0, 0.0, t[-1])
     assert 2.5e-6 - T0 <= ts <= 2.5e-6 + T0   # one-period means: within a period
     late = np.where(t < 4.0e-6, 1.0, 1.2)
-    data = {"time": t, "vdc1": rail, "vdc2": late}
+    extra = {"ac": 1.2 + 1.8 * np.sin(W * t), "isn": sn_pulses(t)}
+    extra.update(hold_bits(t, 20))
+    data = {"time": t, "vdc1": rail, "vdc2": late, **extra}
     figs = rx.bench_recovery(data)
     assert figs["t_reg_us"] == pytest.approx(figs["t2_us"])
     assert 4.0 - 1e6 * T0 <= figs["t_reg_us"] <= 4.0 + 1e6 * T0
-    data = {"time": t, "vdc1": late * 2.5, "vdc2": rail * 0.4}
+    data = {"time": t, "vdc1": late * 2.5, "vdc2": rail * 0.4, **extra}
     figs = rx.bench_recovery(data)                # the other rail late: order swapped
     assert figs["t_reg_us"] == pytest.approx(figs["t1_us"])
     assert 4.0 - 1e6 * T0 <= figs["t_reg_us"] <= 4.0 + 1e6 * T0
@@ -140,15 +220,39 @@ def test_mean_move_after_a_step():
     assert rx.mean_move_mv(t, y, 3e-6) == pytest.approx(40.0, abs=0.5)
 
 
-def test_xreg_takes_the_larger_move_of_each_rail():
-    t = grid(24e-6, n=120000)
-    v1 = 3.0 + np.where((t > 3e-6) & (t < 8e-6), -0.030, 0.0) \
-        + np.where(t > 8e-6, 0.010, 0.0)
-    v2 = 1.2 + np.where(t > 13e-6, 0.005, 0.0) + np.where(t > 18e-6, -0.020, 0.0)
-    data = {"time": t, "vdc1": v1, "vdc2": v2}
-    figs = rx.bench_xreg(data, steps2=(3e-6, 8e-6), steps1=(13e-6, 18e-6))
-    assert figs["dvdc1_mv"] == pytest.approx(40.0, abs=0.5)   # -30 then +40 mV
-    assert figs["dvdc2_mv"] == pytest.approx(20.0, abs=0.5)   # +5 then -20 mV
+def xreg_case(d1=-0.030, d2=0.010):
+    """VDC2's load steps at 2.5 us (VDC1 moves by d1), VDC1's at 7.5 us (VDC2
+    moves by d2); both rails regulated before each step."""
+    t = grid(12.6e-6, n=80000)
+    v1 = 3.0 + np.where(t > 2.5e-6, d1, 0.0) + 0.05 * np.sin(W * t)
+    v2 = 1.2 + np.where(t > 7.5e-6, d2, 0.0) + 0.02 * np.sin(W * t)
+    data = {"time": t, "vdc1": v1, "vdc2": v2, "ac": v2 + 1.8 * np.sin(W * t),
+            "isn": sn_pulses(t)}
+    data.update(hold_bits(t, 20))
+    return data
+
+
+def test_xreg_judges_each_rail_at_the_other_rails_step():
+    figs = rx.bench_xreg(xreg_case(d1=-0.030, d2=0.010))
+    assert figs["dvdc1_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figs["dvdc2_mv"] == pytest.approx(10.0, abs=0.5)
+    figs = rx.bench_xreg(xreg_case(d1=0.004, d2=-0.020))
+    assert figs["dvdc1_mv"] == pytest.approx(4.0, abs=0.5)
+    assert figs["dvdc2_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_xreg_refuses_unregulated_rails_before_a_step():
+    data = xreg_case()
+    t = data["time"]
+    low = (t > 1.0e-6) & (t < 1.2e-6)               # VDC1 2.7 V for three periods before the first step
+    data["vdc1"] = np.where(low, data["vdc1"] - 0.3, data["vdc1"])
+    with pytest.raises(rx.MeasureError, match="not regulated"):
+        rx.bench_xreg(data)
+    data = xreg_case()
+    late = (t > 7.0e-6) & (t < 7.3e-6)              # VDC2 high before the second step
+    data["vdc2"] = np.where(late, data["vdc2"] + 0.08, data["vdc2"])
+    with pytest.raises(rx.MeasureError, match="VDC2 is not regulated"):
+        rx.bench_xreg(data)
 
 
 def test_thresholds_rise_and_fall_not_swapped():
@@ -245,12 +349,15 @@ def test_stress_bound_and_resets():
     v2 = np.full_like(t, 1.25)
     vmax = np.maximum(ac, v1)
     vmin = np.minimum(ac, 0)
-    rstn = np.where((t > 3e-6) & (t < 3.5e-6), 0.0, 1.2)    # one reset inside TM = 01
-    data = {"time": t, "ac": ac, "vdc1": v1, "vdc2": v2, "vmax": vmax, "vmin": vmin, "rstn": rstn}
+    rstn = np.where((t > 3e-6) & (t < 3.4e-6), 0.0, 1.2)    # one reset inside TM = 01
+    data = {"time": t, "ac": ac, "vdc1": v1, "vdc2": v2, "vmax": vmax, "vmin": vmin, "rstn": rstn,
+            "isn": sn_pulses(t)}
+    data.update(hold_bits(t, 31))
     figs = rx.bench_stress(data)
     assert figs["vdev_max_v"] == pytest.approx(3.1 + 0.8, abs=0.01)
     assert figs["vdc2_max_v"] == pytest.approx(1.25, abs=1e-6)
     assert figs["fp_resets"] == 1
+    assert figs["code_max"] == 31
     data["rstn"] = np.full_like(t, 1.2)
     assert rx.bench_stress(data)["fp_resets"] == 0
 

@@ -1,17 +1,9 @@
-// reset_tb - reset test of the synthesised controller (gate netlist).
-//
-// Compile with build/ctrl/ctrl_syn.v and the kit's stdcell Verilog models
-// (rtl/build.sh does). Every flop of the netlist starts unknown (the kit's
-// UDP flops power up as x). After reset every output must be known:
-// the bench samples all five outputs of two instances every 1 ns once rstn
-// has been low, and counts each unknown (x or z) output sample.
-// Prints `logic.unknown_outputs = N` (N = 0: pass).
-//
-//  dut_a: clock running. Reset with the window inputs still unknown and the
-//         clock both stopped and running; release; every TM in turn.
-//  dut_b: no clock edge ever (a tester with DC rails, coil undriven):
-//         reset, release, then TM = 10, 11, 01, 00. The outputs must be
-//         known without any edge.
+// reset_tb: no unknown output after reset, gate netlist
+
+// Every flop of the netlist starts unknown (the kit's UDP flops power up as
+// x). dut_a is reset with its window inputs still unknown and its clock both
+// stopped and running; dut_b never sees a clock edge, as on a tester with DC
+// rails and the coil undriven.
 
 `timescale 1ns / 1ps
 
@@ -22,15 +14,17 @@ module reset_tb;
   logic clk = 1'b0, run = 1'b0;
   logic vfb1 = 1'bx, vfb2 = 1'bx, rstn = 1'bx, tm1 = 1'b0, tm0 = 1'b0;
   logic b_vfb1 = 1'bx, b_vfb2 = 1'bx, b_rstn = 1'bx, b_tm1 = 1'b0, b_tm0 = 1'b0;
-  wire [4:0] out_a, out_b;
+  wire [8:0] out_a, out_b;
 
   ctrl dut_a (
       .clk(clk), .vfb1(vfb1), .vfb2(vfb2), .rstn(rstn), .tm1(tm1), .tm0(tm0),
-      .en_p(out_a[4]), .en_n(out_a[3]), .s_ovp(out_a[2]), .fp_req(out_a[1]), .test(out_a[0])
+      .en_p(out_a[8]), .hold4(out_a[7]), .hold3(out_a[6]), .hold2(out_a[5]), .hold1(out_a[4]),
+      .hold0(out_a[3]), .s_ovp(out_a[2]), .fp_req(out_a[1]), .test(out_a[0])
   );
   ctrl dut_b (
       .clk(1'b0), .vfb1(b_vfb1), .vfb2(b_vfb2), .rstn(b_rstn), .tm1(b_tm1), .tm0(b_tm0),
-      .en_p(out_b[4]), .en_n(out_b[3]), .s_ovp(out_b[2]), .fp_req(out_b[1]), .test(out_b[0])
+      .en_p(out_b[8]), .hold4(out_b[7]), .hold3(out_b[6]), .hold2(out_b[5]), .hold1(out_b[4]),
+      .hold0(out_b[3]), .s_ovp(out_b[2]), .fp_req(out_b[1]), .test(out_b[0])
   );
 
   always #HALF if (run) clk = ~clk;
@@ -39,9 +33,9 @@ module reset_tb;
   int seed = 32'h5EED_0001;  // fixed seed
   logic armed_a = 1'b0, armed_b = 1'b0;
 
-  function automatic int count_x(input logic [4:0] v);
+  function automatic int count_x(input logic [8:0] v);
     int n = 0;
-    for (int i = 0; i < 5; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
+    for (int i = 0; i < 9; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
     return n;
   endfunction
 

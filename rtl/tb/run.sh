@@ -1,12 +1,6 @@
 #!/bin/sh
-# rtl/tb/run.sh - the controller's benches, as the sign-off command bench
-# 'logic' and `make test` run them (after `make build`):
-#   ctrl_tb  on the RTL and on the gate netlist  ->  failures = N (summed)
-#   reset_tb on the gate netlist                  ->  unknown_outputs = N
-# Prints the two figures; exits non-zero when a bench did not build or run
-# or printed no figure (a failing check is a figure, not a crash).
-# With --strict (make test) it also exits non-zero when a figure is not 0.
-# With CTRL_LOGS=DIR set it only reads DIR's three logs (the parser's tests).
+# run.sh: the controller's benches, as the sign-off bench 'logic' and make test run them
+# --strict also fails on a non-zero figure; CTRL_LOGS=DIR only reads DIR's logs.
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 if [ -n "${CTRL_LOGS:-}" ]; then
@@ -14,10 +8,12 @@ if [ -n "${CTRL_LOGS:-}" ]; then
 else
     OUT=$ROOT/build/ctrl
     [ -s "$OUT/ctrl_syn.v" ] || { echo "run.sh: no gate netlist; run make build" >&2; exit 1; }
-    rm -f "$OUT/ctrl_tb_rtl.log" "$OUT/ctrl_tb_gl.log" "$OUT/reset_tb.log"
+    rm -f "$OUT/ctrl_tb_rtl.log" "$OUT/ctrl_tb_gl.log" "$OUT/reset_tb.log" "$OUT/preset_tb.log"
     sh "$ROOT/rtl/build.sh" test >/dev/null 2>&1
 fi
-fig() {  # log name -> the number printed on its last 'NAME = N' line
+
+# the number on a log's last 'NAME = N' line
+fig() {
     line=$(grep "^$2 = " "$OUT/$1.log" 2>/dev/null | tail -1)
     n=${line#"$2 = "}
     case "$n" in ''|*[!0-9]*) echo "run.sh: $1 printed no $2" >&2; exit 1;; esac
@@ -25,10 +21,11 @@ fig() {  # log name -> the number printed on its last 'NAME = N' line
 }
 f_rtl=$(fig ctrl_tb_rtl logic.failures) || exit 1
 f_gl=$(fig ctrl_tb_gl logic.failures) || exit 1
+f_preset=$(fig preset_tb logic.failures) || exit 1
 u=$(fig reset_tb logic.unknown_outputs) || exit 1
-echo "failures = $((f_rtl + f_gl))"
+echo "failures = $((f_rtl + f_gl + f_preset))"
 echo "unknown_outputs = $u"
-if [ "${1:-}" = "--strict" ] && [ $((f_rtl + f_gl + u)) -ne 0 ]; then
+if [ "${1:-}" = "--strict" ] && [ $((f_rtl + f_gl + f_preset + u)) -ne 0 ]; then
     echo "run.sh: the controller's benches found faults" >&2
     exit 1
 fi
