@@ -7,7 +7,7 @@ Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
 Rtest test 0 100k
-* gear at reltol 1e-3 with a 0.5 ns step limit: a 0.2 us receiver run ended
-* within 1 mV of reltol 1e-4 with a 0.25 ns limit; rshunt lets a slow_cold
-* mismatch sample find its operating point
-.options method=gear reltol=1e-3 rshunt=1e12
+* trapezoidal at reltol 1e-3 with 0.1 mV and 1 nA floors and a 0.5 ns step
+* limit: 0.4 us at tt ended within 1 mV of gear with the default floors in 40 %
+* of the CPU time; rshunt lets a slow_cold mismatch sample find its operating point
+.options method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 rshunt=1e12

@@ -1,7 +1,6 @@
 * rx_run.inc: steady state from the regulated operating point, 0.5 us to
 * settle and 13 periods to measure
-.include $ROOT/bench/hold_preset.inc
-.ic v(vdc1)=3.0 v(vdc2)=1.2
+.include $ROOT/bench/op_preset.inc
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn) v(xdut.fp_n) v(xdut.xcore.xsn.sns)

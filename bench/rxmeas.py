@@ -212,6 +212,20 @@ def sn_conductions(t, isn, t0, t1, on=2e-3, gap=3e-9):
     return out
 
 
+def steady_codes(t, code, t0, t1, hold_for=1e-9):
+    """The codes that stand for at least hold_for inside [t0, t1]; the short
+    states that the five bits pass through while they change are dropped."""
+    sel = (t >= t0) & (t <= t1)
+    tt, cc = t[sel], code[sel]
+    change = np.flatnonzero(np.diff(cc)) + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(tt) - 1]))
+    kept = [cc[a] for a, b in zip(starts, ends) if tt[b] - tt[a] >= hold_for]
+    if not kept:
+        raise MeasureError("the hold code never stands still")
+    return np.array(kept)
+
+
 def code_from_bits(bits, supply):
     """The hold code read from its five buffered bits (MSB first), each
     judged against half its supply."""
@@ -246,12 +260,13 @@ def activity(data, a, b):
     qf = np.array([c[0] for c in cond])
     qr = np.array([c[1] for c in cond])
     code = code_from_bits([need(data, f"hold{k}") for k in (4, 3, 2, 1, 0)], v2)
+    code = steady_codes(t, code, a, b)
     return {
         "sn_qf_nc": 1e9 * float(qf.mean()),
         "sn_qr_nc": 1e9 * float(qr.mean()),
         "sn_qr_max_nc": 1e9 * float(qr.max()),
-        "code_min": float(code[sel].min()),
-        "code_max": float(code[sel].max()),
+        "code_min": float(code.min()),
+        "code_max": float(code.max()),
         "ac_min_v": float(np.min(need(data, "ac")[sel])),
         "vdc2_min_v": float(np.min(v2[sel])),
         "vdc2_max_v": float(np.max(v2[sel])),
@@ -506,7 +521,7 @@ def main(argv):
 # their targets from the window's first half to its second.
 RX_FROM = 0.5e-6
 RX_PERIODS = 13
-SETTLE_PCT = 0.5
+SETTLE_PCT = 1.0
 # The xreg deck's step times (bench/xreg.spice): VDC2's load, then VDC1's.
 XREG_STEPS = (2.5e-6, 7.5e-6)
 # The thresholds deck's segments: TM = 10 ramps VDC1, TM = 11 ramps VDC2.

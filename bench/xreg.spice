@@ -7,7 +7,7 @@ ALNOR xreg - each rail's mean across the other rail's load step
 .param il2={xreg_step == 1 ? 0.5e-3 : 2.5e-3}
 .param s0={xreg_step == 1 ? 0 : 1}
 .include $ROOT/bench/rx_dut.inc
-.include $ROOT/bench/hold_preset.inc
+.include $ROOT/bench/op_preset.inc
 Xlink acl vdc2 link vin={vdd} cref={alnor_cref} ph={alnor_ph} i0={alnor_i0*vdd}
 Vic acl ac 0
 Rtm1 tm1 0 10k
@@ -21,7 +21,6 @@ Vs1 s1 0 pwl(0 {s0} 7.5u {s0} 7.51u {1-s0})
 BL2 vdc2 0 I = v(vdc2)*v(s2)/600
 BL1 vdc1 0 I = v(vdc1)*v(s1)/2000
 
-.ic v(vdc1)=3.0 v(vdc2)=1.2
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)

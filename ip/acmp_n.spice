@@ -68,7 +68,7 @@ XMq3n q2 b gnd gnd sg13_hv_nmos w=3u l=0.45u
 XMrp ramp reqb vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
 XMrn ramp reqb gnd gnd sg13_hv_nmos w=0.5u l=10u
 
-* binary ramp capacitors
+* binary ramp capacitors, areas trimmed for equal steps
 * Each hold bit grounds the bottom plate of its capacitor; an unselected
 * plate floats and follows the ramp, so the bits need no level shifting.
 XC0 ramp p0 cap_cmim w=1.42u l=1.42u

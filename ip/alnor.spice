@@ -4,9 +4,9 @@
 
 .subckt alnor ac vdc1 vdc2 gnd vref tm1 tm0 test vdc1q vdc2q
 * tank capacitor
-* 358 cap_cmim units of 30 x 30 um, 485 pF: tuned below 1/(w^2 L) because
+* 332 cap_cmim units of 30 x 30 um, 450 pF: tuned below 1/(w^2 L) because
 * the hold's bottom dwell lowers the tank's resonance in operation
-XCrx ac vdc2 cap_cmim w=30u l=30u m=358
+XCrx ac vdc2 cap_cmim w=30u l=30u m=332
 
 * stacked output capacitors
 XCL1 vdc1 vdc2 cap_cmim w=30u l=30u m=1481

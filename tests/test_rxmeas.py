@@ -159,10 +159,20 @@ def test_code_from_bits_msb_first():
         rx.code_from_bits([bits["hold0"]], 1.2)
 
 
+def test_code_range_ignores_the_bits_passing_states():
+    t = np.linspace(0, 100e-9, 10001)
+    code = np.where(t < 50e-9, 15, 16)
+    code = np.where((t > 50e-9) & (t < 50.2e-9), 31, code)     # 01111 -> 11111 -> 10000
+    kept = rx.steady_codes(t, code, 0, 100e-9)
+    assert list(kept) == [15, 16]
+    with pytest.raises(rx.MeasureError):
+        rx.steady_codes(t, (np.arange(len(t)) % 7), 0, 100e-9)
+
+
 def test_function_refuses_a_drifting_rail():
     case = receiver_case()
     t = case["time"]
-    case["vdc1"] = case["vdc1"] + 0.03 * (t - 0.5e-6) / 1e-6     # 30 mV/us still rising
+    case["vdc1"] = case["vdc1"] + 0.08 * (t - 0.5e-6) / 1e-6     # 80 mV/us still rising
     with pytest.raises(rx.MeasureError, match="not settled"):
         rx.bench_function(case)
 

@@ -21,20 +21,24 @@ Logic-level signals (from or to the controller, which runs on VDC2):
 |---|---|---|---|
 | clk | clkrec | ctrl | 0..VDC2; high while AC > VDC2 |
 | vfb1, vfb2 | regcmp (one per rail) | ctrl | 0..VDC2; high while the rail is ABOVE its threshold (rail full) |
-| en_p, en_n | ctrl (stdcell buffer on VDC2) | acmp_p, acmp_n | 0..VDC2; high = the active diode may conduct; low = clamp mode |
+| en_p | ctrl (stdcell buffer on VDC2) | acmp_p | 0..VDC2; high = SP's active diode may conduct; low = clamp mode |
+| hold4 .. hold0 | ctrl (stdcell buffers on VDC2) | acmp_n | 0..VDC2; SN's hold after its current reverses, code x 0.51 ns (MSB first) |
 | s_ovp | ctrl (buffer) | ovp | 0..VDC2; high = tank shunt on (P4, freewheel) |
 | fp_req | ctrl (buffer) | startup | 0..VDC2; high = request forced passive |
 | fp_n | startup | sw_p, sw_n, ovp | 0..VDC1; low or unpowered = passive doubling (switches as diodes, shunt off) |
+| vrefx | div1 | regcmp 1 | 0.1965 VDC2 + 0.607 VREF, so that regcmp 1 decides on VDC1 - VDC2 |
 | rstn | startup | ctrl | 0..VDC2; low = controller in reset; from the rail detector alone |
 | tm1, tm0, test | pins | ctrl | 0..VDC2 |
 
 ## Modes
-- Clamp mode: an active diode whose enable is low still conducts, with its
-  threshold moved about 0.3 V beyond its rail (SN only below AC = -0.3 V, SP
-  only above VDC1 + 0.3 V), so the disabled half-cycle is limited.
+- Steering: SN conducts as an active diode in every period, turning on
+  above ground to make up for its delay, and stays on for the hold after its
+  current reverses. There is no clamp mode on SN.
+- Clamp mode (SP only): with en_p low SP's active diode conducts only above
+  VDC1 + 0.3 V, so a skipped positive half-cycle stays limited.
 - Passive (fp_n low): SP's gate at VDC1, SN's gate at GND (diode-connected
-  switches), tank shunt off. The VDC2 clamp and AC clamp of ovp work without
-  the logic.
+  switches), tank shunt off with its gate at VMIN. The VDC2 clamp and the AC
+  clamp of ovp work without the logic.
 
 ## Blocks
 | cell | ports |
@@ -42,15 +46,19 @@ Logic-level signals (from or to the controller, which runs on VDC2):
 | sw_p | ac vdc1 vmax vdc2 gnd in_p fp_n |
 | sw_n | ac gnd vmin vdc1 vdc2 in_n fp_n |
 | acmp_p | ac vdc1 vmax vdc2 gnd en_p ib out_p |
-| acmp_n | ac gnd vmin vdc1 vdc2 en_n ib out_n |
+| acmp_n | ac gnd vmin vdc1 vdc2 hold4 hold3 hold2 hold1 hold0 ib out_n |
 | vmax_sel | ac vdc1 vmax |
 | vmin_sel | ac gnd vmin |
 | regcmp | vfb vref vdd vdd2 vss ib out |
 | clkrec | ac vdc2 vdd gnd ib clk |
-| startup | vdc1 vdc2 gnd fp_req fp_n rstn |
-| ovp | ac vdc1 vdc2 gnd vref s_ovp fp_n |
+| div1 | vdc1 vdc2 vref vfb vrefx gnd |
+| div2 | vdc2 vfb gnd |
+| startup | vdc1 vdc2 gnd vref fp_req fp_n rstn |
+| ovp | ac vdc1 vdc2 gnd vmin vref s_ovp fp_n |
+| cl2 | vdc2 gnd |
 | bias | vdd gnd ib_ap ib_an ib_r1 ib_r2 ib_ck |
-| core | ac vdc1 vdc2 gnd vmax vmin en_p en_n fp_n ib_ap ib_an |
+| core | ac vdc1 vdc2 gnd vmax vmin en_p hold4 hold3 hold2 hold1 hold0 fp_n ib_ap ib_an |
+| ctrl_io | clk vfb1 vfb2 rstn tm1 tm0 en_p hold4 hold3 hold2 hold1 hold0 s_ovp fp_req test vdc2 gnd |
 | alnor | ac vdc1 vdc2 gnd vref tm1 tm0 test vdc1q vdc2q |
 
 The levels of in_p / out_p and in_n / out_n are internal to the core and are

@@ -1,13 +1,14 @@
 # ALNOR design notes
 
 Each figure names the run that made it: **hand** (a computation from the
-specification's figures), **study** (the idealised study deck
-`model/study/ppfm_ideal.spice`, run by `model/study/sweep.sh`: ideal
-switches, near-ideal diodes and XSPICE flip-flops, not the product),
+specification's figures), **study** (an idealised study deck in
+`model/study`: ideal switches and behavioural timing, not the product),
 **block** (a block bench on the schematic, `bench/blk_*.spice` or
-`bench/core_diode.spice`, hand run at tt) or **receiver** (a whole-receiver
-deck on the schematic through `signoff sim signoff/alnor.toml BENCH --corner
-tt`). Nothing here is from an extracted layout: no layout exists yet.
+`bench/core_diode.spice`, hand run) or **receiver** (a whole-receiver deck
+on the schematic through `signoff sim signoff/alnor.toml BENCH --corner
+CORNER`, or the sign-off run named). Nothing here is from an extracted
+layout: no layout exists yet. Sections 3 and 4 describe the first cut,
+whose clamp mode and VDC2 shunt regulator the steering hold replaced.
 
 ## 1. Link and loss budget at VIN = 2.0 V (design review R1)
 
@@ -27,7 +28,91 @@ node the link is a source of Voc behind Zth = 688 - 46j ohm.
 (receiver, function tt, VIN 2.2): input power 12.9 mW at a tank fundamental
 of 1.66 V, 9.3 mW out.
 
-## 2. The VDC2 band (R5, second review case 1)
+## 2. The split between the rails: the steering hold
+
+The coil's DC path holds the mean of v(AC, VDC2) at zero. With both switches
+acting as plain diodes the tank's arcs average (VDC1 - 2 VDC2)/2, so the
+first cut settled at VDC1 = 2.2 x VDC2 (section 5) where the targets need
+2.5. SN now steers: it conducts as an active diode in every period and then
+stays on for a hold after its current reverses. Current flows back from VDC2
+through the coil into ground, the bottom dwell grows, and the charge taken
+from VDC2 returns to the tank, which hands it to VDC1 through SP in the next
+positive half. A longer hold also draws less power from the link, so at full
+load the hold sheds the surplus that P4 used to burn.
+
+The hold is code x step. The code (0 to 31) integrates VDC2's comparator,
+sampled at CLK's falling edge and stepped every second period, plus a kick of
+two steps from the latest sample. VDC1's window compares VDC1 - VDC2 with
+about 1.85 V, because a skipped positive half raises VDC2 and a window on
+VDC1 alone would then skip more. P4 acts only with VDC1 full, the code at 31
+and VDC2 still full.
+
+### The study
+
+`model/study/steer_study.spice` with `steer_ctrl.v` (run by
+`model/study/run.tcl`, `make study`) is an idealised receiver: ideal 2.5 and
+3.6 ohm switches, the specification's coil and EMF, and the control law above
+in a behavioural Verilog module inside d_cosim. The module also carries the
+core's timing: SN turns on a set delay after AC falls through its turn-on
+level, turns off a set delay plus code x step after AC rises back through
+ground, and SP turns on and off a set delay after its own levels. Each case
+runs 10 us from the rails' targets; figures are means over 81 periods from
+4 us. Gate before the transistors: both means within 5 % in all twelve
+cases, VDC2 under 1.30 V, full-load PCE of 80 % or more at every VIN.
+
+Settings tried (study, all twelve cases each; the delays of the first five
+rows were estimates, SN on 3 ns after 0.3 V, off 1.5 ns plus the hold, SP
+2.5 and 2 ns):
+
+| th2 (V) | CL2 (nF) | C_RX (pF) | means within 5 % | VDC2 max (V) | full-load PCE at VIN 2.0 / 2.2 / 2.4 |
+|---|---|---|---|---|---|
+| 1.20 | 8 | 495 | 12 of 12 (VIN 2.0 full load: VDC1 -4.9 %) | 1.308 | 85.5 / 83.4 / 81.6 % |
+| 1.21 | 8 | 495 | 12 of 12 | 1.309 | 85.7 / 83.6 / 81.6 % |
+| 1.20 | 8 | 485 | 12 of 12 | 1.314 | 84.7 / 82.5 / 80.4 % |
+| 1.20 | 10 | 495 | 11 of 12 (VIN 2.0 full load: VDC1 -5.2 %) | 1.285 | 85.4 / 83.1 / 81.4 % |
+| 1.21 | 10 | 485 | 12 of 12 | 1.304 | 84.7 / 82.6 / 80.6 % |
+| 1.205 | 10 | 485 | 12 of 12 | 1.295 | 84.5 / 82.4 / 80.5 % |
+
+VDC2's peak is set by SN's forward step, Qf / (CL2 + C_RX), on top of the
+sampled minimum: 8 nF leaves the light-VDC1 cases at VIN 2.4 a few
+millivolts over 1.30 V whatever th2 is, and 10 nF (2 nF MIM and 8 nF of
+thick-oxide MOS under the MIM arrays) brings every case under it. The
+tightest mean is VIN 2.0 at full load, where VDC1 is short of power: a
+higher th2 and a lower C_RX both buy input power there.
+
+The chosen setting (th2 1.205 V, CL2 10 nF, C_RX 485 pF) rerun with the
+delays of the transistor core (block, blk_hold and core_diode at tt: SN's
+turn-on trip at +0.20 V, AC's minimum -0.155 V, code 0 ending 2.9 ns after
+the reversal decision, step 0.512 ns) meets the gate (study, `make study`
+with von=0.2 dn_on=2500 dn_off=2900 step=512):
+
+| VIN | loads (mA) | VDC1 | VDC2 | VDC2 min / max | AC min / max | PCE | hold code | SN Qf / Qr (nC) | reverse peak |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.0 | 2 / 2.5 | 2.896 | 1.221 | 1.193 / 1.258 | -0.22 / 3.19 | 84.5 % | 9..15 | 0.56 / 0.23 | 57 mA |
+| 2.0 | 0.5 / 2.5 | 3.069 | 1.217 | 1.175 / 1.276 | -0.30 / 3.38 | 71.7 % | 14..22 | 0.62 / 0.39 | 75 mA |
+| 2.0 | 2 / 0.5 | 2.956 | 1.221 | 1.197 / 1.263 | -0.22 / 3.25 | 77.7 % | 14..19 | 0.55 / 0.36 | 68 mA |
+| 2.0 | 0.5 / 0.5 | 3.078 | 1.221 | 1.191 / 1.286 | -0.29 / 3.40 | 52.0 % | 16..24 | 0.57 / 0.49 | 80 mA |
+| 2.2 | 2 / 2.5 | 2.963 | 1.222 | 1.192 / 1.267 | -0.25 / 3.26 | 82.3 % | 10..17 | 0.62 / 0.29 | 64 mA |
+| 2.2 | 0.5 / 2.5 | 3.085 | 1.222 | 1.181 / 1.283 | -0.32 / 3.46 | 68.5 % | 15..22 | 0.66 / 0.44 | 78 mA |
+| 2.2 | 2 / 0.5 | 3.013 | 1.225 | 1.200 / 1.269 | -0.24 / 3.31 | 75.7 % | 14..19 | 0.60 / 0.41 | 70 mA |
+| 2.2 | 0.5 / 0.5 | 3.078 | 1.217 | 1.172 / 1.288 | -0.33 / 3.50 | 49.3 % | 17..25 | 0.61 / 0.53 | 84 mA |
+| 2.4 | 2 / 2.5 | 3.022 | 1.224 | 1.189 / 1.272 | -0.27 / 3.33 | 80.4 % | 12..19 | 0.68 / 0.34 | 71 mA |
+| 2.4 | 0.5 / 2.5 | 3.094 | 1.227 | 1.186 / 1.291 | -0.34 / 3.46 | 66.0 % | 15..23 | 0.71 / 0.48 | 82 mA |
+| 2.4 | 2 / 0.5 | 3.051 | 1.222 | 1.190 / 1.276 | -0.27 / 3.37 | 73.7 % | 15..22 | 0.64 / 0.45 | 80 mA |
+| 2.4 | 0.5 / 0.5 | 3.093 | 1.216 | 1.188 / 1.277 | -0.30 / 3.37 | 46.8 % | 20..25 | 0.65 / 0.57 | 86 mA |
+
+The hold code column is the range of the hold itself (code plus kick). SN
+carries 0.55 to 0.71 nC forward and 0.23 to 0.57 nC back per conduction,
+with reverse peaks of 57 to 86 mA: SN (600 um, 2.3 to 2.9 ohm) and its
+driver are sized for that. P4 never acted. AC's minimum reaches -0.34 V at
+light VDC1 loads, where the forward peak is highest; the transistor core's
+own turn-on threshold keeps it at -0.14 to -0.18 V in its block bench.
+
+Not in the study: the gate drive, the controller's and comparators' current,
+the MOS capacitor's non-linearity, corners, load steps. The receiver needed
+more input power than the study (section 5), and C_RX went down to 450 pF.
+
+## 3. The VDC2 band
 
 Hand: at full load CL2 (2 nF) loses (I_L1 + I_L2)/C2 = 2.25 V/us, 166 mV a
 carrier period; one SN conduction brings 0.33 to 0.48 nC, a 0.17 to 0.24 V
@@ -43,7 +128,7 @@ second review found. The project row `vdc2_min` (min VDC2 while the logic
 runs >= 1.08 V, over the rails cases) holds the lower edge; `vdc2_max`
 (locked) the upper. Both are unmet (signoff/pending).
 
-## 3. Trade study: the disabled half-cycle and the freewheel phase (R2, R3, R4)
+## 4. First cut: the disabled half-cycle and the freewheel phase
 
 Options for the half-cycle whose switch is disabled:
 (a) clamp mode, the disabled active diode conducting 0.3 V beyond its rail;
@@ -112,7 +197,7 @@ Findings:
   rows it bears on (pce, vdc2_accuracy at light VDC2 load, vdc2_max) stand in
   signoff/pending.
 
-## 4. function_tt: recorded attempts
+## 5. function_tt: recorded attempts
 
 The row function_tt (whole receiver at tt, VIN 2.2, full load, the worse
 rail's mean error <= 5 %) is not met. Attempts, each a receiver run on the
@@ -162,7 +247,7 @@ function_tt and pce together needs a way to keep that charge out of VDC2
 without burning it, which this architecture does not yet have. The row
 stays pending with the adopted design's figure (9.65 %, attempt 3).
 
-## 5. Design failures met (cause, fix)
+## 7. Design failures met (cause, fix)
 
 - **The subcircuit port named `gnd` is ngspice's ground.** A 0 V ammeter on
   a block's gnd pin read nothing. Fix: currents are measured at other pins;
