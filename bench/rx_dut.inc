@@ -7,7 +7,9 @@ Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
 Rtest test 0 100k
-* trapezoidal at reltol 1e-3 with 0.1 mV and 1 nA floors and a 0.5 ns step
-* limit: 0.4 us at tt ended within 1 mV of gear with the default floors in 40 %
-* of the CPU time; rshunt lets a slow_cold mismatch sample find its operating point
-.options method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 rshunt=1e12
+* gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 fC floors and a 0.5 ns step
+* limit: 0.4 us at tt ended within 1 mV of the default floors in 60 % of the
+* CPU time.  A 10 nA current floor stopped a rails run on 'timestep too small',
+* and so did trapezoidal integration in the stress deck.  rshunt lets a
+* slow_cold mismatch sample find its operating point.
+.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 rshunt=1e12

@@ -5,10 +5,24 @@ run folders that `signoff run` leaves (build/signoff/NAME/spec/BENCH/RUN/):
 a run starts when its command file run.log.cmd is written and ends with the
 last write of run.log or, for a bench with a post script, of post.log.  A
 run whose log does not say that ngspice finished (and has no post.log) is
-counted as unfinished and left out.  Usage: tools/ci_times.py [build/signoff/alnor]
-The README's CI time table is this script's output for the named run."""
+counted as unfinished and left out.  Each run is one ngspice thread, so its
+wall time stands for its CPU time while no more runs than cores go at once.
+Usage: tools/ci_times.py [build/signoff/alnor]"""
 import os
+import re
 import sys
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def simulated_us(deck):
+    """The stop time of a run's transient in us, 0 when it has none."""
+    with open(deck, errors="replace") as fh:
+        for line in fh:
+            m = re.match(r"\s*tran\s+\S+\s+([0-9.]+)([fpnum]?)", line, re.I)
+            if m:
+                return float(m.group(1)) * SCALE.get(m.group(2).lower(), 1.0) * 1e6
+    return 0.0
 
 
 def main(argv):
@@ -22,7 +36,7 @@ def main(argv):
         bdir = os.path.join(spec, bench)
         if not os.path.isdir(bdir):
             continue
-        runs, total, longest, unfinished = 0, 0.0, 0.0, 0
+        runs, total, longest, unfinished, sim_us = 0, 0.0, 0.0, 0, 0.0
         first, last = None, None
         for dirpath, _, files in os.walk(bdir):
             if "run.log.cmd" not in files or "run.log" not in files:
@@ -38,20 +52,24 @@ def main(argv):
             t1 = max(os.path.getmtime(log), os.path.getmtime(post) if os.path.isfile(post) else 0)
             runs += 1
             total += t1 - t0
+            deck = os.path.join(dirpath, "run.sp")
+            if os.path.isfile(deck):
+                sim_us += simulated_us(deck)
             longest = max(longest, t1 - t0)
             first = t0 if first is None else min(first, t0)
             last = t1 if last is None else max(last, t1)
         if runs:
-            rows.append((bench, runs, total, longest, last - first))
+            rows.append((bench, runs, total, longest, last - first, sim_us))
         if unfinished:
             print(f"ci_times: {bench}: {unfinished} runs unfinished", file=sys.stderr)
     if not rows:
         print("ci_times: no finished runs", file=sys.stderr)
         return 1
-    print("| bench | runs | sum of run times (min) | longest run (min) | first start to last end (min) |")
-    print("|---|---|---|---|---|")
-    for bench, runs, total, longest, span in rows:
-        print(f"| {bench} | {runs} | {total / 60:.1f} | {longest / 60:.1f} | {span / 60:.1f} |")
+    print("| bench | runs | simulated (us) | sum of run times (min) | per simulated us (min) | longest run (min) | first start to last end (min) |")
+    print("|---|---|---|---|---|---|---|")
+    for bench, runs, total, longest, span, sim_us in rows:
+        per = f"{total / 60 / sim_us:.2f}" if sim_us > 0 else "-"
+        print(f"| {bench} | {runs} | {sim_us:.1f} | {total / 60:.1f} | {per} | {longest / 60:.1f} | {span / 60:.1f} |")
     return 0
 
 
