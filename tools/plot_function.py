@@ -3,7 +3,7 @@
 rails deck writes) into a small PNG: the two rails with their targets and
 5 % bands, and the coil node.  Usage:
   tools/plot_function.py RUN_FOLDER/rx.dat OUT.png "title"
-docs/function_tt.png is this script's output for the run its title names.
+doc/function_tt.png is this script's output for the run its title names.
 Needs matplotlib (not used by CI)."""
 import os
 import sys

@@ -1,5 +1,5 @@
 ALNOR PPFM trade study - idealised receiver (NOT the product)
-* A study model for the design notes (docs/notes.md, trade study): ideal
+* A study model for the design notes (doc/notes.md, trade study): ideal
 * switches, near-ideal diodes and XSPICE flip-flops stand for the power core,
 * the comparators and the controller, so that the control law, the limiter of
 * the disabled half-cycle and the P4 shunt can be compared in seconds.  The

@@ -34,7 +34,7 @@ run light_both   il1=0.5e-3 il2=0.5e-3
 run light_vdc2   il2=0.5e-3
 run light_vdc1   il1=0.5e-3
 # VDC2 held by a clamp, the receiver's present scheme and the one that meets
-# the rails in the study (docs/notes.md, section 4)
+# the rails in the study (doc/notes.md, section 4)
 run clamp1.23_coff0.04      vcl2=1.23 coff=0.04
 run clamp1.23_coff0.3       vcl2=1.23 coff=0.3
 run clamp1.29_coff0.04      vcl2=1.29 coff=0.04

@@ -114,19 +114,18 @@ more input power than the study (section 5), and C_RX went down to 450 pF.
 
 ## 3. The VDC2 band
 
-Hand: at full load CL2 (2 nF) loses (I_L1 + I_L2)/C2 = 2.25 V/us, 166 mV a
-carrier period; one SN conduction brings 0.33 to 0.48 nC, a 0.17 to 0.24 V
-step. The within-period swing is therefore at least 0.17 V, and a period
-without SN charge adds another 0.17 V of droop.
-
-Receiver (function tt, VIN 2.2, full load, first cut): VDC2 swings 1.21 to
-1.41 V within a period while its mean is 1.31 to 1.33 V, and falls to 1.04 V
-after a P4 entry. Study (base case, th1 3.05 V, 15 ohm shunt): VDC2 from
-0.97 to 1.39 V. Both break the planned band of 1.08 to 1.32 V on either side:
-the band is step plus droop plus one skipped period, about 0.4 V, as the
-second review found. The project row `vdc2_min` (min VDC2 while the logic
-runs >= 1.08 V, over the rails cases) holds the lower edge; `vdc2_max`
-(locked) the upper. Both are unmet (signoff/pending).
+Hand: at full load the stack takes (I_L1 + I_L2)/C2 from VDC2, and each SN
+conduction returns Qf / (CL2 + C_RX) to it. With the first cut's 2 nF that
+step was 0.17 to 0.24 V and VDC2 swung 1.21 to 1.41 V within a period at tt
+(receiver, first cut); a period without SN charge added 0.17 V of droop. The
+band is now held by three things: SN conducts in every period (no skipped
+half-cycles), CL2 is 10 nF (2 nF MIM and 8 nF of thick-oxide MOS under the
+MIM arrays, `ip/cl2.spice`: 7.7 to 8.0 nF for 6 nF of MOS at 0.9 to 1.3 V
+in `bench/blk_cl2.spice`, scaled to 8 nF), and the VDC2 clamp at 1.28 V from
+VREF catches abnormal peaks only (block, blk_ovp: 0.16 uA at 1.26 V). The
+study's worst peak is 1.291 V (section 2); the receiver's function deck at
+tt swings 1.180 to 1.253 V (attempt 9 of section 5). The project row
+`vdc2_min` holds the lower edge, the locked `vdc2_max` the upper.
 
 ## 4. First cut: the disabled half-cycle and the freewheel phase
 
@@ -200,8 +199,10 @@ Findings:
 ## 5. function_tt: recorded attempts
 
 The row function_tt (whole receiver at tt, VIN 2.2, full load, the worse
-rail's mean error <= 5 %) is not met. Attempts, each a receiver run on the
-schematic (`signoff sim signoff/alnor.toml function --corner tt`):
+rail's mean error <= 5 %) was missed by the first cut and is met with the
+steering hold. Attempts, each a receiver run on the schematic
+(`signoff sim signoff/alnor.toml function --corner tt`, attempts 1 to 4
+with the first cut's deck, 5 on with the present one):
 
 | # | change | VDC1 mean | VDC2 mean | rail_err_pct |
 |---|---|---|---|---|
@@ -209,6 +210,11 @@ schematic (`signoff sim signoff/alnor.toml function --corner tt`):
 | 2 | VDC1 threshold centred at 3.05 V, 15 ohm shunt | 2.90 V | 1.33 V | 11.20 |
 | 3 | VDC2 regulator at 1.23 V with a 6 uA OTA (adopted); the sign-off run's function deck, taken over 12 periods from 1.3 us, once the regulator has settled | 2.71 V | 1.21 V | 9.65 |
 | 4 | VDC2 regulator at 1.25 V (trial, not adopted) | 2.80 V | 1.26 V | 6.55 |
+| 5 | steering hold, C_RX 485 pF as the study chose, tank started from rest | 2.59 to 2.75 V, still moving | 0.92 to 1.23 V | no value: not settled |
+| 6 | the same with the tank started swinging (bench/link.spice) | 2.858 V | 1.202 V | no value: VDC1 drifted 0.51 % over the window, 4.74 % when read |
+| 7 | C_RX 460 pF (hand run of the same deck, trapezoidal solver) | 2.959 V | 1.207 V | 1.5 |
+| 8 | C_RX 440 pF (hand run) | 3.053 V | 1.215 V | 1.8, VDC2 still drifting 1.4 % |
+| 9 | C_RX 450 pF (adopted), rails and code preset per case (trapezoidal solver, section 6) | 2.992 V | 1.210 V | 0.81 |
 
 Two reworks of the active-diode comparators were tried at block level and
 not adopted (block, core_diode at tt): a separate turn-on threshold with a
@@ -217,7 +223,13 @@ charge 4.1 %, 135 uA, clamp mode to -0.38 V) and for acmp_p (overshoot 0.07 V
 instead of 0.22 V above VDC1, but SP turned off after the current reversed:
 reverse charge 37 % or more).
 
-Analysis. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.71 /
+In attempt 6 the transistor receiver drew 11.1 mW at a tank fundamental
+of 1.66 V, about what the study drew, but lost 2.6 mW where the study lost
+1.9: VDC1 is short of power at full load, and a lower C_RX buys input power
+(11.7 mW at 460 pF, 12.5 mW at 440 pF). At 450 pF the function deck reads
+PCE 73.5 % at tt (receiver, attempt 9); the stretch of 80 % is not reached.
+
+The first cut's analysis follows. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.71 /
 1.212 and 2.80 / 1.261), and at fast_hot at 2.35; the targets need 2.5. The
 coil holds v(AC, VDC2) at zero mean, so the positive clamp level
 (VDC1 - VDC2 plus SP's overshoot) is tied to the negative one (VDC2 plus
@@ -242,10 +254,36 @@ at 1.23 V instead, too slow for the peaks: block blk_ovp), a clamp mode in
 which SN really conducts 0.3 V below ground for its whole conduction (in the
 study the diode's resistance takes AC to -0.44 V, past the -0.3 V limit), and
 SP with little turn-on overshoot. Even then the study's PCE is 59 to 66 %:
-the clamp burns the charge the negative half-cycle brings in excess. Meeting
-function_tt and pce together needs a way to keep that charge out of VDC2
-without burning it, which this architecture does not yet have. The row
-stays pending with the adopted design's figure (9.65 %, attempt 3).
+the clamp burns the charge the negative half-cycle brings in excess. That
+is what the steering hold does instead: it hands the charge back through
+the coil (section 2).
+
+## 6. Simulation cost
+
+Each whole-receiver run is one ngspice thread. The first cut's function deck
+at tt took 266 CPU-s for 2.3 us with 7,160 time points per simulated
+microsecond (receiver, this session's rerun of the first cut's deck), about
+1.9 CPU-minutes per microsecond with the kit's library parse. The present
+receiver has 23 more devices in acmp_n and the MOS capacitance of CL2.
+Hand runs of the same 0.4 us at tt (one run folder each, four at a time):
+
+| solver settings | time points | CPU-s | end rails |
+|---|---|---|---|
+| gear, reltol 1e-3, default floors (the first cut's) | 3,370 | 78 | 2.9443 / 1.2106 V |
+| the same, reltol 2e-3 | 2,651 | 68 | 2.9441 / 1.2108 V |
+| trapezoidal | 2,429 | 61 | 2.9449 / 1.2108 V |
+| gear, 0.1 mV, 1 nA and 0.1 fC floors (adopted) | 1,998 | 49 | 2.9439 / 1.2112 V |
+| trapezoidal with those floors | 1,551 | 33 | 2.9447 / 1.2109 V |
+| gear, 1 mV, 10 nA and 1 fC floors | 1,342 | 32 | 2.9433 / 1.2107 V |
+
+The parse and operating point take about 4 s. Trapezoidal integration
+stopped the stress deck on 'timestep too small' at 0.25 us, and the 10 nA
+floor stopped a rails run (tt, VIN 2.4, 0.5 / 2.5 mA) the same way at
+1.22 us, which the 1 nA floor ran through; so the adopted settings cost
+about 1.8 CPU-minutes per simulated microsecond, against the 0.45 aim. The
+README's CI time table gives the sign-off run's figures per bench. The
+remaining lever is the device count: about 240 high-voltage PSP devices at
+about 22 ms a time point.
 
 ## 7. Design failures met (cause, fix)
 
@@ -296,8 +334,43 @@ stays pending with the adopted design's figure (9.65 %, attempt 3).
   (0.75 us from the .ic start; the regulator takes about 1.3 us at tt), so
   the rail means carried part of the settling (function tt: 7.89 % over the
   early window against 9.65 % once settled). Fix: the window opens at
-  1.3 us and holds 13 periods (docs/function_tt.png shows the settling).
+  1.3 us and holds 13 periods (first cut; the present decks start at the
+  operating point instead).
 - **First receiver run: VDC1 2.73 V, VDC2 1.27 V** (receiver, function tt):
   VDC1's threshold (2.93 V) sat too low for a rail sampled at the bottom of
   its sawtooth, and VDC2 overcharged (3 above). Fix: VDC1's threshold centred
   at 3.05 V (receiver, function tt: VDC1 2.90 V) and the VDC2 regulator.
+- **A steady-state deck started with the tank at rest.** The operating point
+  holds the coil as a short, so the tank built up over several periods while
+  the loads drained the rails (receiver, function tt: VDC2 0.92 V in the
+  second period). Fix: `bench/link.spice` holds the coil current of a
+  steady-state period in the coil at the operating point and releases it at
+  t = 0, with the EMF's phase of that moment (from the study's waveforms).
+- **The kit's HV MOS model puts a fixed gate resistance in every instance**
+  (35 ohm NMOS, 15 ohm PMOS). One 1410-finger MOS capacitor read 0.20
+  fF/um2 at 13.56 MHz against 4.2 at 1 kHz (block, blk_cl2). Fix: CL2's MOS
+  in m= units, each with its own gate resistance, as the drawn array has a
+  gate contact on every unit.
+- **The start-up detector's operating point fell into reset** in some
+  steady-state runs (sign-off run, rails at tt, VIN 2.0, 2 / 0.5 mA: rails
+  collapsed to 1.71 / 0.71 V in passive doubling): its hysteresis makes the
+  DC solution bistable. Fix: the steady decks set its state nodes released
+  (`bench/op_preset.inc`).
+- **A wrong hold preset stopped Icarus but not ngspice**, which exits 0.
+  Fix: the preset wrapper leaves fp_req high on an error, and the steady
+  decks refuse a window in which fp_n falls.
+- **The hold code read 31 for a moment between 15 and 16** while its five
+  buffered bits changed. Fix: the code range counts only codes that stand for
+  1 ns or more (`rxmeas.steady_codes`).
+- **The solver stopped on 'timestep too small'** with trapezoidal
+  integration (stress at 0.25 us) and with a 10 nA current floor (rails).
+  Fix: gear with 1 nA (section 6).
+- **SN stayed on for 55 ns** in an open-loop block run at slow_cold, code
+  31: the forward current never reached the reversal trip, so the turn-off
+  was never armed. Fix: the arm latch also sets about 3 ns after turn-on
+  (block, blk_hold).
+- **VDC1 runs high at light VDC1 load and strong input** (sign-off run, rails
+  at tt, VIN 2.4, 0.5 / 2.5 mA: 3.227 V): SP's clamp mode still conducts
+  above VDC1 + 0.34 V in the periods its window skips, so the free lobe
+  keeps charging VDC1. The study, with an AC clamp to ground instead, held
+  3.094 V. Open: the skipped half needs an AC limit that does not feed VDC1.
