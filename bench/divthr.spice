@@ -4,14 +4,16 @@ ALNOR divthr - the two regulation thresholds on their dividers and comparators
 * ramp); vref from {vref} through 1 kohm, shared by both comparators as on
 * the chip.  The short block-level companion of the whole-receiver
 * thresholds bench (same design values, bench/rxmeas.py THR_DESIGN):
-*   0 .. 20 us    VDC1 2.95 -> 3.15 V, 20 .. 40 us back   (VDC2 = 1.2 V)
-*   40 .. 60 us   VDC2 1.10 -> 1.25 V, 60 .. 80 us back   (VDC1 = 3.0 V)
+*   0 .. 20 us    VDC1 2.80 -> 3.35 V, 20 .. 40 us back   (VDC2 = 1.2 V)
+*   40 .. 60 us   VDC2 1.10 -> 1.30 V, 60 .. 80 us back   (VDC1 = 3.0 V)
+* The ramps reach 8 % past the thresholds, so a threshold that is several
+* per cent off still crosses inside its ramp.
 * Regcmp 1 compares div1's vfb with its vrefx node (VDC1 - VDC2) and takes
 * the longer hysteresis resistors that node needs.
 * Writes the rails and both comparator outputs; rxmeas.py prints the four
 * thresholds and thr_err_pct (the worst against the design values, %).
-V1 s1 0 pwl(0 2.95 20u 3.15 40u 2.95 40.01u 3.0 80u 3.0)
-V2 s2 0 pwl(0 1.2 40u 1.2 40.01u 1.10 60u 1.25 80u 1.10)
+V1 s1 0 pwl(0 2.80 20u 3.35 40u 2.80 40.01u 3.0 80u 3.0)
+V2 s2 0 pwl(0 1.2 40u 1.2 40.01u 1.10 60u 1.30 80u 1.10)
 R1 s1 v1 10
 R2 s2 v2 10
 Vr vrs 0 {vref}

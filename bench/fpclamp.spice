@@ -19,12 +19,12 @@ RL2 nl2 0 {1.2/il2}
 .ic v(vdc1)=3.0 v(vdc2)=1.2
 .control
 set num_threads=1
-save v(vdc1) v(vdc2)
+save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
++ v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
 tran 0.1n 2.5u 0 0.5n
-let vdc1 = v(vdc1)
-let vdc2 = v(vdc2)
-set wr_singlescale
-set wr_vecnames
-wrdata rx.dat vdc1 vdc2
+.endc
+.include $ROOT/bench/rx_save.inc
+.control
+wrdata rx.dat vdc1 vdc2 ac rstn isn hold4 hold3 hold2 hold1 hold0
 .endc
 .end

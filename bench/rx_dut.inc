@@ -9,7 +9,8 @@ Rvref vr0 vref 1k
 Rtest test 0 100k
 * gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 fC floors and a 0.5 ns step
 * limit: 0.4 us at tt ended within 1 mV of the default floors in 60 % of the
-* CPU time.  A 10 nA current floor stopped a rails run on 'timestep too small',
-* and so did trapezoidal integration in the stress deck.  rshunt lets a
-* slow_cold mismatch sample find its operating point.
-.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 rshunt=1e12
+* CPU time.  A 10 nA current floor, trapezoidal integration and the default
+* ten Newton iterations a time point each stopped some run on 'timestep too
+* small'; 100 iterations ran through the recovery case that stopped.  rshunt
+* lets a slow_cold mismatch sample find its operating point.
+.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 itl4=100 rshunt=1e12

@@ -376,6 +376,11 @@ def thresholds(t, rail, test, design, seg):
         raise MeasureError(f"TEST toggled {len(up)} up and {len(down)} down in a segment, not once each")
     rise = float(np.interp(up[0], tt, r))
     fall = float(np.interp(down[0], tt, r))
+    top, bottom = float(np.max(r)), float(np.min(r))
+    margin = 0.002 * top
+    for v in (rise, fall):
+        if v > top - margin or v < bottom + margin:
+            raise MeasureError(f"TEST switched at {v:.4f} V, the end of the ramp: the threshold lies outside it")
     return rise, fall, err_pct(rise, design[0]), err_pct(fall, design[1])
 
 
@@ -451,10 +456,9 @@ def bench_fpclamp(data):
     if t[-1] <= FP_FROM:
         raise MeasureError("the run ends before the window")
     sel = t >= FP_FROM
-    return {
-        "vdc2_max_v": float(np.max(need(data, "vdc2")[sel])),
-        "vdc1_max_v": float(np.max(need(data, "vdc1")[sel])),
-    }
+    figs = activity(data, FP_FROM, t[-1])
+    figs["vdc1_max_v"] = float(np.max(need(data, "vdc1")[sel]))
+    return figs
 
 
 def count_falls(t, y, level, seg):

@@ -3,8 +3,8 @@ ALNOR thresholds - freewheel-mode regulation thresholds read at the TEST pin
 * present and undriven, the whole receiver (start-up detector, carrier
 * recovery and controller included, with no carrier edge at all).
 *   TM = 10:  VDC2 at 1.2 V, VDC1 ramps 2.90 -> 3.20 -> 2.90 V (1..5 us)
-*   TM = 11:  VDC1 at 3.0 V, VDC2 ramps 1.10 -> 1.24 -> 1.10 V (6..10 us)
-* The ramps (0.15 V/us and 0.07 V/us) move the rail by about 1 mV in the
+*   TM = 11:  VDC1 at 3.0 V, VDC2 ramps 1.10 -> 1.30 -> 1.10 V (6..10 us)
+* The ramps (0.15 V/us and 0.1 V/us) move the rail by about 1 mV in the
 * comparator's 8 ns decision time, 0.04 % of a threshold.
 * rxmeas.py reads the rail voltage where TEST rises and falls in each
 * segment and prints the worst error against the design values.
@@ -17,7 +17,7 @@ Vt0 tm0s 0 pwl(0 0 5.4u 0 5.41u 1.2)
 Rtm0 tm0s tm0 1k
 Vs1 s1 0 pwl(0 2.90 1u 2.90 3u 3.20 5u 2.90 5.3u 3.0)
 R1 s1 vdc1 1
-Vs2 s2 0 pwl(0 1.2 5.5u 1.2 5.7u 1.10 6u 1.10 8u 1.24 10u 1.10)
+Vs2 s2 0 pwl(0 1.2 5.5u 1.2 5.7u 1.10 6u 1.10 8u 1.30 10u 1.10)
 R2 s2 vdc2 1
 .ic v(vdc1)=2.90 v(vdc2)=1.2
 .control

@@ -278,6 +278,14 @@ def test_thresholds_rise_and_fall_not_swapped():
     assert efall == pytest.approx(100 * 0.1 / 3.0, abs=0.05)
 
 
+def test_thresholds_refuse_a_switch_at_the_ramps_turn():
+    t = np.linspace(0, 4e-6, 4001)
+    rail = np.interp(t, [0, 2e-6, 4e-6], [2.8, 3.1, 2.8])
+    test = np.where((t > 2e-6) & (rail > 2.9), 1.2, 0.0)   # switches only where the ramp turns
+    with pytest.raises(rx.MeasureError, match="end of the ramp"):
+        rx.thresholds(t, rail, test, (3.2, 2.9), (0, 4e-6))
+
+
 def test_thresholds_refuse_chatter():
     t = np.linspace(0, 4e-6, 4001)
     rail = np.interp(t, [0, 2e-6, 4e-6], [2.8, 3.1, 2.8])
@@ -420,8 +428,11 @@ def test_fpclamp_peaks_after_the_start_only():
     v2 = 1.25 + 0.03 * np.sin(W * t)
     v2[t < 0.5e-6] = 1.40                  # the start, before the window: ignored
     v1 = np.full_like(t, 3.1)
-    figs = rx.bench_fpclamp({"time": t, "vdc1": v1, "vdc2": v2})
+    data = {"time": t, "vdc1": v1, "vdc2": v2, "ac": v2 + 1.8 * np.sin(W * t), "isn": sn_pulses(t)}
+    data.update(hold_bits(t, 20))
+    figs = rx.bench_fpclamp(data)
     assert figs["vdc2_max_v"] == pytest.approx(1.28, abs=1e-3)
     assert figs["vdc1_max_v"] == pytest.approx(3.1, abs=1e-9)
+    early = {k: v[t < 0.9e-6] for k, v in data.items()}
     with pytest.raises(rx.MeasureError):
-        rx.bench_fpclamp({"time": t[t < 0.9e-6], "vdc1": v1[t < 0.9e-6], "vdc2": v2[t < 0.9e-6]})
+        rx.bench_fpclamp(early)

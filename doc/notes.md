@@ -279,8 +279,12 @@ Hand runs of the same 0.4 us at tt (one run folder each, four at a time):
 The parse and operating point take about 4 s. Trapezoidal integration
 stopped the stress deck on 'timestep too small' at 0.25 us, and the 10 nA
 floor stopped a rails run (tt, VIN 2.4, 0.5 / 2.5 mA) the same way at
-1.22 us, which the 1 nA floor ran through; so the adopted settings cost
-about 1.8 CPU-minutes per simulated microsecond, against the 0.45 aim. The
+1.22 us, which the 1 nA floor ran through. A recovery run at tt still
+stopped at 1.44 us with the 1 nA floor; 100 Newton iterations a time point
+(itl4, default 10) ran through it, as did reltol 5e-4 or a 0.2 ns step
+limit at more cost (hand runs of that case to 1.6 us). So the adopted
+settings (gear, the 1 nA floors, itl4 100) cost about 1.8 CPU-minutes per
+simulated microsecond, against the 0.45 aim. The
 README's CI time table gives the sign-off run's figures per bench. The
 remaining lever is the device count: about 240 high-voltage PSP devices at
 about 22 ms a time point.
@@ -373,4 +377,9 @@ about 22 ms a time point.
   at tt, VIN 2.4, 0.5 / 2.5 mA: 3.227 V): SP's clamp mode still conducts
   above VDC1 + 0.34 V in the periods its window skips, so the free lobe
   keeps charging VDC1. The study, with an AC clamp to ground instead, held
-  3.094 V. Open: the skipped half needs an AC limit that does not feed VDC1.
+  3.094 V. A trial with the clamp step raised from 0.22 to 0.30 V (receiver,
+  the same case, not adopted) did not help: VDC1 still reached 3.29 V, the
+  AC clamp (VDC1 above 3.25 V) then shorted the tank for five periods at a
+  time, and AC peaked at 3.64 V. Open: at light VDC1 load and strong input
+  the surplus must be shed without feeding VDC1, by an AC limit to ground or
+  by letting VDC1's window lengthen the hold as well.
