@@ -1,10 +1,4 @@
-# ALNOR - build, simulate, test and sign off.
-#   make build            synthesise the controller and compile it for d_cosim
-#   make test             the project's tests (measurements, logic benches)
-#   make sim BENCH=function CORNER=tt    one bench at one corner (signoff sim)
-#   make signoff          signoff run on every configuration in signoff/
-#   make netlist          build/alnor_flat.spice: every block in one file, for hand runs
-#   make study            the idealised steering-hold study, twelve cases (model/study)
+# ALNOR build, simulation, tests and sign-off
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -50,6 +44,7 @@ test-py: $(VENV)/bin/pytest
 test-logic: $(CTRL_VVP)
 	sh rtl/tb/run.sh --strict
 
+# one bench at one corner
 sim: build
 	signoff sim signoff/alnor.toml $(BENCH) --corner $(CORNER)
 
@@ -57,6 +52,7 @@ signoff: build
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || rc=1; done; cat signoff/pending; exit $$rc
 
+# the idealised steering-hold study, extra settings in STUDY="key=value ..."
 study:
 	tclsh model/study/run.tcl build/study --sweep12 $(STUDY)
 

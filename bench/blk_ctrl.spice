@@ -3,13 +3,13 @@
 * Hand runs at tt (VDC2 1.2 V) and at slow_cold with VDC2 at 0.85 V:
 *   sh rtl/build.sh vvp
 *   mkdir -p /tmp/run && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/run/
-*   sed "s|\$ROOT|$PWD|g" bench/blk_ctrl.spice > /tmp/run/blk_ctrl.spice
-*   sed -e "s|\$ROOT|$PWD|g" -e "s/mos_tt/mos_ss/" -e "s/vlog=1.2/vlog=0.85/"
+*   sed -e "s|\$ROOT|$PWD|g" -e "s|\$PDK_ROOT|$PDK_ROOT|g" bench/blk_ctrl.spice > /tmp/run/blk_ctrl.spice
+*   sed -e "s|\$ROOT|$PWD|g" -e "s|\$PDK_ROOT|$PDK_ROOT|g" -e "s/mos_tt/mos_ss/" -e "s/vlog=1.2/vlog=0.85/"
 *     -e "s/temp=27/temp=-20/" bench/blk_ctrl.spice > /tmp/run/blk_ctrl_low.spice
 *   cd /tmp/run && PDK=ihp-sg13g2 ngspice -b blk_ctrl.spice
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ip/ctrl_io.spice
 .model ctrl_cosim d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"] delay=0.2n)
 .options temp=27

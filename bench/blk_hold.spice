@@ -3,13 +3,13 @@ blk_hold: SN's hold against its code, the core with the coil at VIN 2.2 V (one c
 * edits them with sed (mos_ss res_wcs cap_wcs -20 C, mos_ff res_bcs cap_bcs 85 C).
 * Hand run (the sign-off tool substitutes $ROOT itself):
 *   mkdir -p /tmp/run && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/run/
-*   sed -e "s|\$ROOT|$PWD|g" -e s/mos_tt/mos_ss/ -e s/res_typ/res_wcs/ \
+*   sed -e "s|\$ROOT|$PWD|g" -e "s|\$PDK_ROOT|$PDK_ROOT|g" -e s/mos_tt/mos_ss/ -e s/res_typ/res_wcs/ \
 *     -e s/cap_typ/cap_wcs/ -e "s/^.temp 27/.temp -20/" bench/blk_hold.spice > /tmp/run/blk_hold.spice
 *   cd /tmp/run && PDK=ihp-sg13g2 ngspice -b blk_hold.spice
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .include $ROOT/bench/link.spice
 .include $ROOT/ip/core.spice
