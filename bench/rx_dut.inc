@@ -9,8 +9,8 @@ Rvref vr0 vref 1k
 Rtest test 0 100k
 * gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 fC floors and a 0.5 ns step
 * limit: 0.4 us at tt ended within 1 mV of the default floors in 60 % of the
-* CPU time.  A 10 nA current floor, trapezoidal integration and the default
-* ten Newton iterations a time point each stopped some run on 'timestep too
-* small'; 100 iterations ran through the recovery case that stopped.  rshunt
-* lets a slow_cold mismatch sample find its operating point.
-.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 itl4=100 rshunt=1e12
+* CPU time.  The unselected hold capacitors of acmp_n leave plates that only
+* leakage defines, and the solver stopped on 'timestep too small' at SN's
+* turn-on until every node got a 10 Gohm leak (rshunt); 100 Newton
+* iterations a time point carry it through the other switching edges.
+.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 itl4=100 rshunt=1e10

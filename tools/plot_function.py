@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Plots a whole-receiver run's waveforms (the rx.dat a function, pce or
 rails deck writes) into a small PNG: the two rails with their targets and
-5 % bands, and the coil node.  Usage:
+5 % bands, the coil node, and SN's current (positive forward).  Usage:
   tools/plot_function.py RUN_FOLDER/rx.dat OUT.png "title"
-doc/function_tt.png is this script's output for the run its title names.
 Needs matplotlib (not used by CI)."""
 import os
 import sys
@@ -22,7 +21,7 @@ def main(argv):
         return 2
     data = rxmeas.load(argv[1])
     t = rxmeas.need(data, "time") * 1e6
-    fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True, dpi=90)
+    fig, axes = plt.subplots(4, 1, figsize=(7, 7.5), sharex=True, dpi=90)
     for ax, name, target in ((axes[0], "vdc1", rxmeas.VDC1_T), (axes[1], "vdc2", rxmeas.VDC2_T)):
         ax.plot(t, rxmeas.need(data, name), lw=0.7, color="C0")
         ax.axhline(target, color="k", lw=0.6)
@@ -31,7 +30,10 @@ def main(argv):
     axes[1].axhline(1.32, color="C3", lw=0.6, ls="--")
     axes[2].plot(t, rxmeas.need(data, "ac"), lw=0.4, color="C1")
     axes[2].set_ylabel("AC (V)")
-    axes[2].set_xlabel("time (us)")
+    axes[3].plot(t, 1e3 * rxmeas.need(data, "isn"), lw=0.4, color="C4")
+    axes[3].axhline(0, color="k", lw=0.6)
+    axes[3].set_ylabel("SN (mA)")
+    axes[3].set_xlabel("time (us)")
     a, b = rxmeas.RX_FROM * 1e6, (rxmeas.RX_FROM + rxmeas.RX_PERIODS * rxmeas.T0) * 1e6
     for ax in axes:
         ax.axvspan(a, b, color="0.9", zorder=0)

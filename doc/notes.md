@@ -282,9 +282,17 @@ floor stopped a rails run (tt, VIN 2.4, 0.5 / 2.5 mA) the same way at
 1.22 us, which the 1 nA floor ran through. A recovery run at tt still
 stopped at 1.44 us with the 1 nA floor; 100 Newton iterations a time point
 (itl4, default 10) ran through it, as did reltol 5e-4 or a 0.2 ns step
-limit at more cost (hand runs of that case to 1.6 us). So the adopted
-settings (gear, the 1 nA floors, itl4 100) cost about 1.8 CPU-minutes per
-simulated microsecond, against the 0.45 aim. The
+limit at more cost (hand runs of that case to 1.6 us). The sign-off run
+with those settings then stopped the function deck at tt at 0.259 us, at
+SN's turn-on. The cause was the hold's unselected ramp capacitors in
+acmp_n, whose bottom plates float on an off switch: a 1 Gohm resistor from
+each plate to ground, or rshunt of 10 or 1 Gohm on every node instead of
+1 Tohm, ran through it (hand runs of that case to 0.3 us), as did the
+default floors, reltol 5e-4, a 0.2 ns step limit or gmin 1e-13. The
+adopted settings are gear, the 1 nA floors, itl4 100 and rshunt 10 Gohm
+(0.1 nA per volt on every node, below any bias current of the receiver);
+they cost about 1.8 CPU-minutes per simulated microsecond, against the
+0.45 aim. The
 README's CI time table gives the sign-off run's figures per bench. The
 remaining lever is the device count: about 240 high-voltage PSP devices at
 about 22 ms a time point.
@@ -367,8 +375,12 @@ about 22 ms a time point.
   buffered bits changed. Fix: the code range counts only codes that stand for
   1 ns or more (`rxmeas.steady_codes`).
 - **The solver stopped on 'timestep too small'** with trapezoidal
-  integration (stress at 0.25 us) and with a 10 nA current floor (rails).
-  Fix: gear with 1 nA (section 6).
+  integration (stress at 0.25 us), with a 10 nA current floor (rails), and
+  at SN's turn-on (function at tt) because acmp_n's unselected hold
+  capacitors leave floating plates. Fix: gear with 1 nA floors, 100 Newton
+  iterations and a 10 Gohm leak on every node (section 6). On silicon the
+  plates are defined by junction leakage; a keeper for them belongs to the
+  drawn core.
 - **SN stayed on for 55 ns** in an open-loop block run at slow_cold, code
   31: the forward current never reached the reversal trip, so the turn-off
   was never armed. Fix: the arm latch also sets about 3 ns after turn-on
