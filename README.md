@@ -40,46 +40,55 @@ controller's d_cosim interface with sg13g2 buffers on VDC2), and the top
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone, 2026-12-20
-(sign-off from 19:27 to 20:39), on the **schematic** (no layout is drawn
-yet). The verdict of that run was **SIGNOFF OPEN**: 8 of 24 rows met, every
-other row listed in `signoff/pending` with its reason. Worst value over the
-row's corners (tt, slow_cold, fast_hot), 'at' cases and mismatch samples.
+Every figure below comes from one run: `.ci/run` on a clean clone of this
+repository, 2026-12-21 (02:13 to 03:19), on the **schematic** (no layout is
+drawn yet). Its sign-off verdict was SIGNOFF FAIL for one reason: the
+stress deck at tt stopped on 'timestep too small', so the row fp_hold had
+no tt figure and was not yet in `signoff/pending`. That row now stands there
+with the reason, and the list matches the run's failing items one for one;
+nothing in the circuits, benches or measurements changed after the run.
+Worst value over the row's corners (tt, slow_cold, fast_hot), 'at' cases
+and mismatch samples; "no value" counts the runs that gave none.
 
 | row | limit | figure (schematic) | state |
 |---|---|---|---|
-| function_tt | rail error <= 5 % | 9.66 % at tt (VDC1 2.71 V, VDC2 1.21 V) | unmet |
-| function | <= 5 % | 9.66 % (tt); 9.32 % slow_cold; 4.35 % fast_hot | unmet |
-| pce | >= 70 % | 63.6 % (tt), 48.1 % (fast_hot), 78.4 % (slow_cold, one sample; two held in reset) | unmet |
-| pce_stretch | >= 80 % (stretch) | 64.5 % at tt | stretch, gates nothing |
-| vdc1_accuracy | <= 5 % | 12.6 % (slow_cold, VIN 2.0, 2 mA / 0.5 mA); two runs without value | unmet |
-| vdc2_accuracy | <= 5 % | 8.2 % (slow_cold, VIN 2.0, 0.5 mA / 2.5 mA); two runs without value | unmet |
-| xreg_vdc1 | <= 50 mV | 83 mV at slow_cold; 7 to 21 mV at tt and fast_hot | unmet |
-| xreg_vdc2 | <= 25 mV | 10.3 mV (fast_hot) | met |
-| recovery | <= 6 us | VDC1 never within 5 % in five of six runs; 1.5 us in one fast_hot sample | unmet |
-| thresholds | <= 3 % | 2.13 % (fast_hot, 30 runs with mismatch) | met |
-| iq | <= 260 uA | 176.6 uA (tt, three samples from 166.2) | met |
-| device_voltage | <= 3.6 V | 4.25 V (fast_hot, stress walk, forced passive) | unmet |
-| vdc2_max | <= 1.32 V | 1.64 V (slow_cold, stress walk) | unmet |
-| bias_startup | <= 2 us | 0 us (current settled before the rail reached 90 %) | met |
-| model_pce, model_startup | <= 4 pts, <= 20 us | the model is not built | unmet |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus) | met |
-| flow_setup, flow_hold, flow_route | | the flow is not built | unmet |
-| vdc2_min (project) | >= 1.08 V | 0.94 V (fast_hot, VIN 2.0) | unmet |
-| fp_hold (project) | 0 resets | 0 at every corner | met |
-| div_thresholds (project) | <= 3 % | 1.05 % (tt, three samples) | met |
-| vdc2_max_fp (project) | <= 1.32 V | 1.43 V (tt, one of three samples) | unmet |
-| fault div1_unit_slip | caught | caught by div_thresholds | met |
+| function_tt | rail error <= 5 % | 0.66 % at tt (VDC1 2.991 V, VDC2 1.208 V) | met |
+| function | <= 5 % | 0.66 % tt, 5.48 % slow_cold (VDC1 2.836 V); fast_hot not settled | pending |
+| pce | >= 70 % | 73.6 % tt (73.6 to 73.9 % over samples), 76.7 to 78.4 % slow_cold, 56.9 % fast_hot | pending |
+| pce_stretch | >= 80 % (stretch) | 73.6 % at tt | stretch, gates nothing |
+| vdc1_accuracy | <= 5 % | up to 7.8 % (fast_hot, VIN 2.4, 0.5 / 2.5 mA); 32 of 48 runs no value | pending |
+| vdc2_accuracy | <= 5 % | at most 1.6 %; 32 of 48 runs no value | pending |
+| xreg_vdc1 | <= 50 mV | 12 to 92 mV in three runs; nine refused or stopped | pending |
+| xreg_vdc2 | <= 25 mV | 3 to 23 mV in three runs; nine refused or stopped | pending |
+| recovery | <= 6 us | 4.0 to 6.4 us at tt and fast_hot; slow_cold still out at 6.6 us | pending |
+| thresholds | <= 3 % | 1.91 % (slow_cold, 30 runs with mismatch) | met |
+| iq | <= 260 uA | 142.2 uA (tt, three samples from 137.3) | met |
+| device_voltage | <= 3.6 V | 4.22 to 4.54 V (passive doubling: AC to -1.2 V) | pending |
+| vdc2_max | <= 1.32 V | 1.34 to 1.41 V (stress walk) | pending |
+| stability | >= 45 deg | the bench is not built | pending |
+| bias_startup | <= 2 us | 0 us (settled before the rail reached 90 %) | met |
+| model_pce, model_startup | <= 4 pts, <= 20 us | the model is not built | pending |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus, RTL and gates) | met |
+| flow_setup, flow_hold, flow_route | | the flow is not built | pending |
+| vdc2_min (project) | >= 1.08 V | 1.133 V where measured; 32 of 48 runs no value | pending |
+| fp_hold (project) | 0 resets | 0 at slow_cold and fast_hot; the tt run stopped | pending |
+| div_thresholds (project) | <= 3 % | 0.86 % (tt, three samples) | met |
+| vdc2_max_fp (project) | <= 1.32 V | 1.427 V (one of three samples ran) | pending |
+| fault div1_unit_slip | caught | caught by div_thresholds (5.5 to 7.1 % with the slip) | met |
 
-The main open problem is the split between the rails: the coil holds the
-tank's voltage at zero mean, so VDC1 settles near 2.2 times VDC2 where the
-targets need 2.5, and the windows cannot shift that ratio (docs/notes.md,
-sections 3 and 4). `docs/function_tt.png` shows the whole receiver at tt
-(bench function of the same CI run, schematic; the grey band is the
-measured window).
+Every whole-receiver run also prints SN's charges per conduction, the hold
+code's range, AC's minimum and VDC2's band. At tt, full load: SN carries
+0.68 nC forward and 0.31 nC back per conduction, the hold code moves between
+17 and 22, AC's minimum is -0.167 V and VDC2 stays between 1.179 and
+1.252 V. `doc/function_tt.png` shows that run.
 
-![whole receiver at tt](docs/function_tt.png)
+![whole receiver at tt](doc/function_tt.png)
 
+The steering hold makes the split between the rails at typical (doc/notes.md
+2 and 5). What is open is mostly at the corners and at light VDC1 load with
+strong input, where SP's clamp mode feeds VDC1 in skipped periods and VDC1
+relaxes against the AC clamp; the solver stops in that relaxation too
+(doc/notes.md 6 and 7).
 
 ## Tools
 
@@ -116,29 +125,27 @@ trade study.
 ## CI time table
 
 From the same clean-clone run (`tools/ci_times.py` on its run folders): the
-sign-off took 4,285 s of the run's 4,310 s, on 8 cores with eight
-simulations at a time. That is far over the 30 minutes CI aims at; a
-whole-receiver simulation costs 1.5 to 2 CPU-minutes per simulated
-microsecond (R13), and xreg's 23 us and the 48 rails cases dominate. On a
-2-core machine the same run would not fit CI's 120 minutes.
+whole `.ci/run` took 3,940 s on 8 cores, 477 CPU-minutes in all (the shell's
+`time`), build and tests 22 s. Each simulation is one ngspice thread, so the
+sum of run times stands for CPU time. The whole receiver costs 1.7 to 1.9
+CPU-minutes per simulated microsecond, where the aim is 0.45: CI is over its
+30-minute aim, and on a 2-core machine it would not fit in 120 minutes
+(doc/notes.md 6). Runs that stopped are left out of the sums.
 
-| bench (rows) | runs | sum of run times (min) | longest run (min) | first start to last end (min) |
-|---|---|---|---|---|
-| function (function_tt, function) | 3 | 11.2 | 4.1 | 4.1 |
-| pce (pce, pce_stretch) | 10 | 37.5 | 4.5 | 8.0 |
-| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 48 | 159.5 | 4.3 | 23.3 |
-| recovery | 6 | 58.9 | 11.9 | 30.0 |
-| xreg (xreg_vdc1, xreg_vdc2) | 6 | 213.4 | 37.4 | 37.6 |
-| thresholds | 30 | 15.9 | 0.9 | 6.1 |
-| iq | 3 | 0.4 | 0.1 | 0.2 |
-| stress (device_voltage, vdc2_max, fp_hold) | 3 | 26.5 | 9.4 | 9.5 |
-| bias (bias_startup) | 3 | 0.1 | 0.0 | 0.1 |
-| divthr (div_thresholds) | 3 | 0.3 | 0.1 | 0.1 |
-| fpclamp (vdc2_max_fp) | 3 | 9.6 | 3.6 | 3.6 |
-| logic (logic_bench, logic_reset; Icarus, not in the tool's table) | 1 | under 0.2 | | |
-| fault div1_unit_slip (div_thresholds again) | | | | 5 s in all |
-
-Build and tests before the sign-off took 18 s.
+| bench (rows) | runs | simulated (us) | sum of run times (min) | per simulated us (min) | longest run (min) | first start to last end (min) |
+|---|---|---|---|---|---|---|
+| function (function_tt, function) | 3 | 4.4 | 8.1 | 1.85 | 2.8 | 2.8 |
+| pce (pce, pce_stretch) | 10 | 14.6 | 26.5 | 1.82 | 2.9 | 5.5 |
+| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 44 of 48 | 64.2 | 118.7 | 1.85 | 3.8 | 17.8 |
+| xreg (xreg_vdc1, xreg_vdc2) | 9 of 12 | 112.7 | 195.1 | 1.73 | 23.7 | 44.1 |
+| recovery | 6 | 39.6 | 74.9 | 1.89 | 13.4 | 15.6 |
+| stress (device_voltage, vdc2_max, fp_hold) | 2 of 3 | 13.2 | 14.4 | 1.09 | 7.4 | 7.4 |
+| fpclamp (vdc2_max_fp) | 1 of 3 | 2.5 | 3.2 | 1.30 | 3.2 | 3.2 |
+| thresholds | 30 | 300.0 | 11.9 | 0.04 | 0.6 | 3.7 |
+| iq | 3 | 9.0 | 0.6 | 0.07 | 0.2 | 0.3 |
+| bias (bias_startup) | 3 | 30.0 | 0.2 | 0.01 | 0.1 | 0.1 |
+| divthr (div_thresholds) | 3 | 240.0 | 0.4 | 0.00 | 0.1 | 0.2 |
+| logic (logic_bench, logic_reset; Icarus) | 1 | | under 0.2 | | | |
 
 ## Documents
 

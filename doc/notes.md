@@ -215,6 +215,7 @@ with the first cut's deck, 5 on with the present one):
 | 7 | C_RX 460 pF (hand run of the same deck, trapezoidal solver) | 2.959 V | 1.207 V | 1.5 |
 | 8 | C_RX 440 pF (hand run) | 3.053 V | 1.215 V | 1.8, VDC2 still drifting 1.4 % |
 | 9 | C_RX 450 pF (adopted), rails and code preset per case (trapezoidal solver, section 6) | 2.992 V | 1.210 V | 0.81 |
+| 10 | the same in the clean-clone sign-off run of 2026-12-21 (gear with the settings of section 6) | 2.991 V | 1.208 V | 0.66 |
 
 Two reworks of the active-diode comparators were tried at block level and
 not adopted (block, core_diode at tt): a separate turn-on threshold with a
@@ -227,7 +228,8 @@ In attempt 6 the transistor receiver drew 11.1 mW at a tank fundamental
 of 1.66 V, about what the study drew, but lost 2.6 mW where the study lost
 1.9: VDC1 is short of power at full load, and a lower C_RX buys input power
 (11.7 mW at 460 pF, 12.5 mW at 440 pF). At 450 pF the function deck reads
-PCE 73.5 % at tt (receiver, attempt 9); the stretch of 80 % is not reached.
+PCE 73.6 % at tt (sign-off run, attempt 10); the stretch of 80 % is not
+reached.
 
 The first cut's analysis follows. Over attempts 3 and 4 VDC1 follows VDC2 at a ratio of 2.2 (2.71 /
 1.212 and 2.80 / 1.261), and at fast_hot at 2.35; the targets need 2.5. The
@@ -292,7 +294,13 @@ default floors, reltol 5e-4, a 0.2 ns step limit or gmin 1e-13. The
 adopted settings are gear, the 1 nA floors, itl4 100 and rshunt 10 Gohm
 (0.1 nA per volt on every node, below any bias current of the receiver);
 they cost about 1.8 CPU-minutes per simulated microsecond, against the
-0.45 aim. The
+0.45 aim. Even so, the clean-clone sign-off run stopped 10 of its 85
+coil-fed receiver runs (nine on 'timestep too small', one at the operating
+point): seven at light VDC1 load in the relaxation of section 7, three in
+forced passive at VIN 2.4 (stress at tt, fpclamp). The default floors or
+reltol 5e-4 ran through the one case tried (fast_hot, VIN 2.4, 0.5 / 0.5
+mA) at 1.3 to 1.5 times the cost; the cure belongs in the circuit (section
+7), not in looser checks. The
 README's CI time table gives the sign-off run's figures per bench. The
 remaining lever is the device count: about 240 high-voltage PSP devices at
 about 22 ms a time point.
@@ -392,6 +400,13 @@ about 22 ms a time point.
   3.094 V. A trial with the clamp step raised from 0.22 to 0.30 V (receiver,
   the same case, not adopted) did not help: VDC1 still reached 3.29 V, the
   AC clamp (VDC1 above 3.25 V) then shorted the tank for five periods at a
-  time, and AC peaked at 3.64 V. Open: at light VDC1 load and strong input
-  the surplus must be shed without feeding VDC1, by an AC limit to ground or
-  by letting VDC1's window lengthen the hold as well.
+  time, and AC peaked at 3.64 V. The same relaxation is where the remaining
+  'timestep too small' stops happen (sign-off run, rails at fast_hot with
+  light VDC1 load, four runs): VDC1 passes 3.25 V, the AC clamp switches the
+  tank shunt on without regard to SN, and while SN is holding (AC near
+  ground) the shunt and SN short VDC2 to ground (hand run of one case to
+  0.2 us: VDC1 3.37 V, SN carrying 17 mA back, when the solver stopped; the
+  default floors or reltol 5e-4 ran through it). Open: at light VDC1 load
+  and strong input the surplus must be shed without feeding VDC1, by an AC
+  limit to ground or by letting VDC1's window lengthen the hold as well, and
+  the AC clamp must not fire while SN conducts.
