@@ -332,7 +332,7 @@ def bench_recovery(data):
     t1 = settle_time(t, need(data, "vdc1"), VDC1_T, 5.0, 0.0, t_end)
     t2 = settle_time(t, need(data, "vdc2"), VDC2_T, 5.0, 0.0, t_end)
     figs = {"t1_us": 1e6 * t1, "t2_us": 1e6 * t2, "t_reg_us": 1e6 * worst(t1, t2)}
-    n = int((t_end - t_end / 2) / T0)
+    n = int(t_end / 2 / T0)                    # the second half of the run
     figs.update(activity(data, t_end - n * T0, t_end))
     return figs
 
