@@ -7,10 +7,14 @@ Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
 Rtest test 0 100k
-* gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 fC floors and a 0.5 ns step
-* limit: 0.4 us at tt ended within 1 mV of the default floors in 60 % of the
-* CPU time.  The unselected hold capacitors of acmp_n leave plates that only
-* leakage defines, and the solver stopped on 'timestep too small' at SN's
-* turn-on until every node got a 10 Gohm leak (rshunt); 100 Newton
-* iterations a time point carry it through the other switching edges.
+* gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 pC floors, a 0.5 ns step
+* limit, 100 Newton iterations a time point and a 10 Gohm leak on every node
+* (doc/notes.md 6).  With the controller's XSPICE devices in the circuit
+* ngspice lowers trtol from 7 to 1 for all of it; xtrtol keeps 7, which cost
+* the function deck at tt a fifth less time with the same figures.  A larger
+* trtol, a longer step limit or trapezoidal integration stopped runs on
+* 'timestep too small'.
 .options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 itl4=100 rshunt=1e10
+.control
+set xtrtol=7
+.endc

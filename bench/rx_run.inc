@@ -1,11 +1,11 @@
 * rx_run.inc: steady state from the regulated operating point, 0.5 us to
-* settle and 13 periods to measure
+* settle and 10 periods to measure
 .include $ROOT/bench/op_preset.inc
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn) v(xdut.fp_n) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
-tran 0.1n 1.46u 0 0.5n
+tran 0.1n 1.238u 0 0.5n
 .endc
 .include $ROOT/bench/rx_save.inc
 .control

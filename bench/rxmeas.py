@@ -499,6 +499,14 @@ FIGURE_BENCHES = {
 }
 
 
+def check_run_end(bench, t):
+    """Refuses a run that stopped before its deck's stop time (RUN_END): a
+    solver stop leaves a shorter file that would otherwise still be read."""
+    end = RUN_END[bench]
+    if t[-1] < end * (1.0 - 1e-6):
+        raise MeasureError(f"the run stopped at {t[-1]:g} s, before its end at {end:g} s")
+
+
 def main(argv):
     if len(argv) < 2:
         print("usage: rxmeas.py BENCH [file]", file=sys.stderr)
@@ -507,10 +515,10 @@ def main(argv):
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "rx.dat")
     try:
         data = load(path)
-        if bench in FIGURE_BENCHES:
-            figs = FIGURE_BENCHES[bench](data)
-        else:
+        if bench not in FIGURE_BENCHES:
             raise MeasureError(f"unknown bench {bench}")
+        check_run_end(bench, need(data, "time"))
+        figs = FIGURE_BENCHES[bench](data)
     except MeasureError as exc:
         print(f"rxmeas: {bench}: {exc}", file=sys.stderr)
         return 1
@@ -521,11 +529,13 @@ def main(argv):
 
 # The steady-state decks (function, pce, rails; bench/rx_run.inc) start at
 # the regulated operating point with the hold code preset, settle 0.5 us and
-# measure 13 whole periods; the rails' means may drift at most SETTLE_PCT of
-# their targets from the window's first half to its second.
+# measure 10 whole periods; the rails' means may drift at most SETTLE_PCT of
+# their targets from the window's first half to its second.  0.75 % over
+# halves five periods apart allows the same drift rate as 1 % did over the
+# 13-period window used before.
 RX_FROM = 0.5e-6
-RX_PERIODS = 13
-SETTLE_PCT = 1.0
+RX_PERIODS = 10
+SETTLE_PCT = 0.75
 # The xreg deck's step times (bench/xreg.spice): VDC2's load, then VDC1's.
 XREG_STEPS = (2.5e-6, 7.5e-6)
 # The thresholds deck's segments: TM = 10 ramps VDC1, TM = 11 ramps VDC2.
@@ -543,6 +553,13 @@ FP_FROM = 1.0e-6
 # The stress deck: figures from 0.2 us (after the .ic start), TM = 01 from 2.0 to 3.5 us.
 STRESS_FROM = 0.2e-6
 STRESS_TM01 = (2.1e-6, 3.5e-6)
+# Each deck's stop time (its tran line).
+RUN_END = {
+    "function": RX_FROM + RX_PERIODS / F0, "pce": RX_FROM + RX_PERIODS / F0,
+    "rails": RX_FROM + RX_PERIODS / F0, "recovery": 6.6e-6, "xreg": 12.52e-6,
+    "iq": 3.0e-6, "thresholds": 10.0e-6, "stress": 6.6e-6, "divthr": 80.0e-6,
+    "bias": 10.0e-6, "fpclamp": 2.5e-6,
+}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

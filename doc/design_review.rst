@@ -172,7 +172,9 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
      - medium
      - Only the step and range matter under the integrating loop. The hold
        ramps a node through a long NMOS whose gate sits at VDC1 into binary
-       cmim weights (step 0.510 to 0.518 ns over three corners, block).
+       cmim weights, their plates reset while SN is off (step 0.503 to 0.509
+       ns, weights within 0.27 step of binary, over three corners: block,
+       blk_hold hand runs of 2026-12-21).
      - ``bench/blk_hold.spice`` at tt, slow_cold, fast_hot.
    * - R25
      - At 0.6 CPU-minutes per simulated us the run list is already over

@@ -71,6 +71,9 @@ XMrn ramp reqb gnd gnd sg13_hv_nmos w=0.5u l=10u
 * binary ramp capacitors, areas trimmed for equal steps
 * Each hold bit grounds the bottom plate of its capacitor; an unselected
 * plate floats and follows the ramp, so the bits need no level shifting.
+* While SN is off (out_n low) every plate is reset to ground, so none is
+* left to leakage; the reset ends with the request, before the ramp rises,
+* so an unselected plate stays above ground through the hold.
 XC0 ramp p0 cap_cmim w=1.42u l=1.42u
 XC1 ramp p1 cap_cmim w=2.0u l=2.0u
 XC2 ramp p2 cap_cmim w=2.86u l=2.86u
@@ -81,6 +84,11 @@ XS1 p1 hold1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 XS2 p2 hold2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 XS3 p3 hold3 gnd gnd sg13_hv_nmos w=1u l=0.45u
 XS4 p4 hold4 gnd gnd sg13_hv_nmos w=1u l=0.45u
+XR0 p0 rst gnd gnd sg13_hv_nmos w=0.5u l=0.45u              ; plate resets
+XR1 p1 rst gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XR2 p2 rst gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XR3 p3 rst gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+XR4 p4 rst gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 
 * ramp detector
 XMdp done ramp vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
@@ -91,4 +99,8 @@ XMop out_n reqb vdc1 vdc1 sg13_hv_pmos w=8u l=0.45u
 XMop2 out_n done vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
 XMon out_n reqb o1 gnd sg13_hv_nmos w=4u l=0.45u
 XMon2 o1 done gnd gnd sg13_hv_nmos w=4u l=0.45u
+
+* plate reset while SN is off
+XMxp rst out_n vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
+XMxn rst out_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 .ends acmp_n

@@ -436,3 +436,38 @@ def test_fpclamp_peaks_after_the_start_only():
     early = {k: v[t < 0.9e-6] for k, v in data.items()}
     with pytest.raises(rx.MeasureError):
         rx.bench_fpclamp(early)
+
+
+def test_a_run_that_stopped_early_is_refused(tmp_path):
+    t = grid(6.6e-6, n=30000)
+    ac = 1.2 + 2.0 * np.sin(W * t)
+    data = {"time": t, "ac": ac, "vdc1": np.full_like(t, 3.0), "vdc2": np.full_like(t, 1.2),
+            "vmax": np.maximum(ac, 3.0), "vmin": np.minimum(ac, 0), "rstn": np.full_like(t, 1.2),
+            "isn": sn_pulses(t)}
+    data.update(hold_bits(t, 20))
+    whole = tmp_path / "whole.dat"
+    write(whole, data)
+    assert rx.main(["rxmeas.py", "stress", str(whole)]) == 0
+    cut = {k: v[t < 0.56e-6] for k, v in data.items()}        # a solver stop at 0.555 us
+    stopped = tmp_path / "stopped.dat"
+    write(stopped, cut)
+    assert rx.main(["rxmeas.py", "stress", str(stopped)]) == 1
+    with pytest.raises(rx.MeasureError):
+        rx.check_run_end("recovery", cut["time"])
+    rx.check_run_end("recovery", t)
+    with pytest.raises(rx.MeasureError):
+        rx.check_run_end("xreg", t)                           # 6.6 us of a 12.52 us deck
+
+
+def test_run_ends_match_the_decks_tran_lines():
+    root = os.path.join(os.path.dirname(__file__), "..", "bench")
+    decks = {b: f"{b}.spice" for b in rx.RUN_END}
+    for b in ("function", "pce", "rails"):
+        decks[b] = "rx_run.inc"
+    scale = {"u": 1e-6, "n": 1e-9}
+    for bench, deck in decks.items():
+        lines = [ln.split() for ln in open(os.path.join(root, deck)) if ln.startswith("tran ")]
+        assert len(lines) == 1, deck
+        stop = lines[0][2]
+        value = float(stop[:-1]) * scale[stop[-1]]
+        assert rx.RUN_END[bench] == pytest.approx(value, rel=2e-3), bench

@@ -274,9 +274,9 @@ Hand runs of the same 0.4 us at tt (one run folder each, four at a time):
 | gear, reltol 1e-3, default floors (the first cut's) | 3,370 | 78 | 2.9443 / 1.2106 V |
 | the same, reltol 2e-3 | 2,651 | 68 | 2.9441 / 1.2108 V |
 | trapezoidal | 2,429 | 61 | 2.9449 / 1.2108 V |
-| gear, 0.1 mV, 1 nA and 0.1 fC floors (adopted) | 1,998 | 49 | 2.9439 / 1.2112 V |
+| gear, 0.1 mV, 1 nA and 0.1 pC floors (adopted) | 1,998 | 49 | 2.9439 / 1.2112 V |
 | trapezoidal with those floors | 1,551 | 33 | 2.9447 / 1.2109 V |
-| gear, 1 mV, 10 nA and 1 fC floors | 1,342 | 32 | 2.9433 / 1.2107 V |
+| gear, 1 mV, 10 nA and 1 pC floors | 1,342 | 32 | 2.9433 / 1.2107 V |
 
 The parse and operating point take about 4 s. Trapezoidal integration
 stopped the stress deck on 'timestep too small' at 0.25 us, and the 10 nA
