@@ -21,7 +21,8 @@ RL2 nl2 0 {1.2/il2}
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
-tran 0.1n 2.5u 0 0.5n
+set stopat = 2.5e-06
+tran 0.1n $stopat 0 0.5n
 .endc
 .include $ROOT/bench/rx_save.inc
 .control

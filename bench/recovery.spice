@@ -7,7 +7,8 @@ ALNOR recovery - from VDC1 at 1.8 V and VDC2 at 0.9 V to both rails regulated, f
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
-tran 0.1n 6.6u 0 0.5n
+set stopat = 6.6e-06
+tran 0.1n $stopat 0 0.5n
 .endc
 .include $ROOT/bench/rx_save.inc
 .control

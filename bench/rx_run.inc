@@ -5,7 +5,8 @@
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn) v(xdut.fp_n) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
-tran 0.1n 1.238u 0 0.5n
+set stopat = 1.238e-06
+tran 0.1n $stopat 0 0.5n
 .endc
 .include $ROOT/bench/rx_save.inc
 .control

@@ -25,7 +25,8 @@ BL1 vdc1 0 I = v(vdc1)*v(s1)/2000
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
-tran 0.1n 12.52u 0 0.5n
+set stopat = 1.252e-05
+tran 0.1n $stopat 0 0.5n
 .endc
 .include $ROOT/bench/rx_save.inc
 .control

@@ -466,8 +466,14 @@ def test_run_ends_match_the_decks_tran_lines():
         decks[b] = "rx_run.inc"
     scale = {"u": 1e-6, "n": 1e-9}
     for bench, deck in decks.items():
-        lines = [ln.split() for ln in open(os.path.join(root, deck)) if ln.startswith("tran ")]
-        assert len(lines) == 1, deck
-        stop = lines[0][2]
-        value = float(stop[:-1]) * scale[stop[-1]]
+        text = open(os.path.join(root, deck)).read().splitlines()
+        tran = [ln.split() for ln in text if ln.startswith("tran ")]
+        assert len(tran) == 1, deck
+        stop = tran[0][2]
+        if stop == "$stopat":
+            sets = [ln.split() for ln in text if ln.startswith("set stopat")]
+            assert len(sets) == 1, deck
+            value = float(sets[0][3])
+        else:
+            value = float(stop[:-1]) * scale[stop[-1]]
         assert rx.RUN_END[bench] == pytest.approx(value, rel=2e-3), bench
