@@ -49,6 +49,7 @@ Ran xan ib_an 10k
 .options method=gear reltol=1e-3
 .tran 0.1n 1u
 .save v(ac) v(vdc1) v(vdc2) v(pv) i(Vic) i(Vcp) i(Vca) i(Vs1) i(Vs2) v(xcore.in_p) v(xcore.xsn.sns)
+.save @n.xcore.xsp.xmcl.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -77,6 +78,13 @@ meas tran q_snf integ snf from=$&t1 to=$&t2
 meas tran q_snr integ snr from=$&t1 to=$&t2
 meas tran q_spf integ spf from=$&t1 to=$&t2
 meas tran q_spr integ spr from=$&t1 to=$&t2
+
+* the tank clamp from its drain current, while AC is high (ids is unsigned)
+let icl = @n.xcore.xsp.xmcl.nsg13_hv_nmos[ids]
+let clf = hp * (icl gt 0) * icl
+let q_cl = 0
+meas tran q_cl integ clf from=$&t1 to=$&t2
+
 let i_sn_forward_peak = 0
 let i_sn_reverse_peak = 0
 meas tran i_sn_forward_peak max snf from=$&t1 to=$&t2
@@ -100,10 +108,12 @@ let qsnf = q_snf/4*1e9
 let qsnr = q_snr/4*1e9
 let qspf = q_spf/4*1e9
 let qspr = q_spr/4*1e9
+let qcl = q_cl/4*1e9
 echo "core.q_sn_forward_nc = $&qsnf"
 echo "core.q_sn_reverse_nc = $&qsnr"
 echo "core.q_sp_forward_nc = $&qspf"
 echo "core.q_sp_reverse_nc = $&qspr"
+echo "core.q_clamp_nc = $&qcl"
 echo "core.i_sn_forward_peak_ma = $&i_sn_forward_peak"
 echo "core.i_sn_reverse_peak_ma = $&i_sn_reverse_peak"
 echo "core.ac_min_v = $&ac_min"
