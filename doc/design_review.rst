@@ -32,7 +32,8 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
      - A disabled SN let AC swing 0.6 to 1.6 V below ground.
      - high
      - SN is never disabled: it conducts in every period and its hold steers
-       (doc/notes.md 2). SP's disabled half is limited by its clamp mode.
+       (doc/notes.md 2). In SP's disabled half SP stays off and a clamp
+       from AC to VDC2 limits AC at about VDC1 + 0.43 V (doc/notes.md 7).
      - Every whole-receiver bench prints ac_min_v; rows device_voltage and
        vdc2_max (stress).
    * - R3

@@ -16,12 +16,19 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def simulated_us(deck):
-    """The stop time of a run's transient in us, 0 when it has none."""
+    """The stop time of a run's transient in us (a number or the control
+    variable stopat), 0 when it has none."""
+    stopat = None
     with open(deck, errors="replace") as fh:
         for line in fh:
+            m = re.match(r"\s*set\s+stopat\s*=\s*([0-9.eE+-]+)", line)
+            if m:
+                stopat = float(m.group(1))
             m = re.match(r"\s*tran\s+\S+\s+([0-9.]+)([fpnum]?)", line, re.I)
             if m:
                 return float(m.group(1)) * SCALE.get(m.group(2).lower(), 1.0) * 1e6
+            if re.match(r"\s*tran\s+\S+\s+\$stopat", line, re.I) and stopat is not None:
+                return stopat * 1e6
     return 0.0
 
 
