@@ -9,12 +9,5 @@ Rvref vr0 vref 1k
 Rtest test 0 100k
 * gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 pC floors, a 0.5 ns step
 * limit, 100 Newton iterations a time point and a 10 Gohm leak on every node
-* (doc/notes.md 6).  With the controller's XSPICE devices in the circuit
-* ngspice lowers trtol from 7 to 1 for all of it; xtrtol keeps 7, which cost
-* the function deck at tt a fifth less time with the same figures.  A larger
-* trtol, a longer step limit or trapezoidal integration stopped runs on
-* 'timestep too small'.
+* (doc/notes.md 6).
 .options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 itl4=100 rshunt=1e10
-.control
-set xtrtol=7
-.endc

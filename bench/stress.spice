@@ -3,6 +3,10 @@ ALNOR stress - device voltage and VDC2's peak through every mode, from power-up 
 * 2.0 - 3.5 us TM 01 (forced passive); 3.5 - 5.0 us TM 00 again with the
 * frozen code; 5.0 - 5.8 us TM 10 and 5.8 - 6.6 us TM 11 (freewheel).
 .include $ROOT/bench/rx_dut.inc
+* trtol 7 as in bench/rx_common.inc
+.control
+set xtrtol=7
+.endc
 .include $ROOT/bench/ctrl_reset.inc
 Xlink acl vdc2 link vin={vdd} cref={alnor_cref} ph={alnor_ph} i0={alnor_i0*vdd}
 Vic acl ac 0

@@ -7,6 +7,10 @@ ALNOR xreg - each rail's mean across the other rail's load step
 .param il2={xreg_step == 1 ? 0.5e-3 : 2.5e-3}
 .param s0={xreg_step == 1 ? 0 : 1}
 .include $ROOT/bench/rx_dut.inc
+* trtol 7 as in bench/rx_common.inc
+.control
+set xtrtol=7
+.endc
 .include $ROOT/bench/op_preset.inc
 Xlink acl vdc2 link vin={vdd} cref={alnor_cref} ph={alnor_ph} i0={alnor_i0*vdd}
 Vic acl ac 0

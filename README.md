@@ -23,7 +23,8 @@ drawn core and the model are still open (see Results and `signoff/pending`).
       |  C_RX 450 pF (AC-VDC2)                        |
       +--[SP pmos, n-well at VMAX]--o VDC1            CL1 2 nF (VDC1-VDC2)
       +--[SN nmos, hold]--o GND                       CL2 2 nF MIM + 8 nF MOS (VDC2-GND)
-      +--[tank shunt 15 ohm, AC-VDC2] (ovp)           VDC2 clamp 1.28 V (ovp)
+      +--[tank clamp, AC-VDC2, EN_P low] (sw_p)       VDC2 clamp 1.28 V (ovp)
+      +--[tank shunt 15 ohm, AC-VDC2] (ovp)
 
 VDC1-VDC2 -div1- regcmp -VFB1-+                 +-EN_P--------> acmp_p -> sw_p -> SP
 VDC2 -----div2- regcmp -VFB2-+- ctrl (d_cosim)-+-hold[4:0]---> acmp_n -> sw_n -> SN
