@@ -181,9 +181,11 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
      - At 0.6 CPU-minutes per simulated us the run list is already over
        budget.
      - medium
-     - Measured before and after (doc/notes.md 6). The 0.45 aim is not
-       reached.
-     - README's CI time table.
+     - Measured before and after (doc/notes.md 6): trtol 7 in the coil-fed
+       decks, the hold plates reset, 10-period windows; 0.92 to 1.13
+       CPU-minutes per simulated us. The 0.45 aim and the 200 CPU-minute
+       budget are not reached, and trtol 7 stops more runs.
+     - README's CI time table (clean-clone run of 2026-12-21, 08:43).
    * - R26
      - The bench's EMF followed the receiver's own C_RX.
      - high

@@ -42,54 +42,53 @@ controller's d_cosim interface with sg13g2 buffers on VDC2), and the top
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of this
-repository, 2026-12-21 (02:13 to 03:19), on the **schematic** (no layout is
-drawn yet). Its sign-off verdict was SIGNOFF FAIL for one reason: the
-stress deck at tt stopped on 'timestep too small', so the row fp_hold had
-no tt figure and was not yet in `signoff/pending`. That row now stands there
-with the reason, and the list matches the run's failing items one for one;
-nothing in the circuits, benches or measurements changed after the run.
-Worst value over the row's corners (tt, slow_cold, fast_hot), 'at' cases
-and mismatch samples; "no value" counts the runs that gave none.
+repository, 2026-12-21 (08:43 to 09:16, commit 03c1a63), on the
+**schematic** (no layout is drawn yet). It ended SIGNOFF OPEN: everything
+that failed stands in `signoff/pending`. Worst value over the row's corners
+(tt, slow_cold, fast_hot), 'at' cases and mismatch samples; "no value"
+counts the runs that gave none, most of them on the solver's 'timestep too
+small' (doc/notes.md 6).
 
 | row | limit | figure (schematic) | state |
 |---|---|---|---|
-| function_tt | rail error <= 5 % | 0.66 % at tt (VDC1 2.991 V, VDC2 1.208 V) | met |
-| function | <= 5 % | 0.66 % tt, 5.48 % slow_cold (VDC1 2.836 V); fast_hot not settled | pending |
-| pce | >= 70 % | 73.6 % tt (73.6 to 73.9 % over samples), 76.7 to 78.4 % slow_cold, 56.9 % fast_hot | pending |
-| pce_stretch | >= 80 % (stretch) | 73.6 % at tt | stretch, gates nothing |
-| vdc1_accuracy | <= 5 % | up to 7.8 % (fast_hot, VIN 2.4, 0.5 / 2.5 mA); 32 of 48 runs no value | pending |
-| vdc2_accuracy | <= 5 % | at most 1.6 %; 32 of 48 runs no value | pending |
-| xreg_vdc1 | <= 50 mV | 12 to 92 mV in three runs; nine refused or stopped | pending |
-| xreg_vdc2 | <= 25 mV | 3 to 23 mV in three runs; nine refused or stopped | pending |
-| recovery | <= 6 us | 4.0 to 6.4 us at tt and fast_hot; slow_cold still out at 6.6 us | pending |
-| thresholds | <= 3 % | 1.91 % (slow_cold, 30 runs with mismatch) | met |
-| iq | <= 260 uA | 142.2 uA (tt, three samples from 137.3) | met |
-| device_voltage | <= 3.6 V | 4.22 to 4.54 V (passive doubling: AC to -1.2 V) | pending |
-| vdc2_max | <= 1.32 V | 1.34 to 1.41 V (stress walk) | pending |
+| function_tt | rail error <= 5 % | 0.96 % at tt (VDC1 2.971 V, VDC2 1.205 V) | met |
+| function | <= 5 % | 0.96 % tt, 5.67 % slow_cold (VDC1 2.830 V); the fast_hot run stopped | pending |
+| pce | >= 70 % | 73.9 to 74.0 % tt (two samples stopped), 76.4 to 76.9 % slow_cold, 56.4 to 57.2 % fast_hot | pending |
+| pce_stretch | >= 80 % (stretch) | 74.0 % at tt | stretch, gates nothing |
+| vdc1_accuracy | <= 5 % | up to 7.3 % (fast_hot, VIN 2.0, full load: VDC1 2.780 V); 27 of 48 runs no value | pending |
+| vdc2_accuracy | <= 5 % | at most 1.9 %; 27 of 48 runs no value | pending |
+| xreg_vdc1 | <= 50 mV | 17 to 30 mV in the three runs that finished (fast_hot); nine stopped | pending |
+| xreg_vdc2 | <= 25 mV | 0.4 to 4.4 mV in the same three runs; nine stopped | pending |
+| recovery | <= 6 us | 3.7 us tt, 3.9 us fast_hot; slow_cold still out at 6.6 us; two runs stopped | pending |
+| thresholds | <= 3 % | 2.61 % (slow_cold, 30 runs with mismatch) | met |
+| iq | <= 260 uA | 142.2 uA (tt, three samples from 137.9) | met |
+| device_voltage | <= 3.6 V | 4.36 to 4.40 V (passive doubling: AC to -1.09 V); slow_cold stopped | pending |
+| vdc2_max | <= 1.32 V | 1.37 to 1.38 V (stress walk); slow_cold stopped | pending |
 | stability | >= 45 deg | the bench is not built | pending |
 | bias_startup | <= 2 us | 0 us (settled before the rail reached 90 %) | met |
 | model_pce, model_startup | <= 4 pts, <= 20 us | the model is not built | pending |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus, RTL and gates) | met |
 | flow_setup, flow_hold, flow_route | | the flow is not built | pending |
-| vdc2_min (project) | >= 1.08 V | 1.133 V where measured; 32 of 48 runs no value | pending |
-| fp_hold (project) | 0 resets | 0 at slow_cold and fast_hot; the tt run stopped | pending |
+| vdc2_min (project) | >= 1.08 V | 1.094 V where measured; 27 of 48 runs no value | pending |
+| fp_hold (project) | 0 resets | 0 at tt and fast_hot; the slow_cold run stopped | pending |
 | div_thresholds (project) | <= 3 % | 0.86 % (tt, three samples) | met |
-| vdc2_max_fp (project) | <= 1.32 V | 1.427 V (one of three samples ran) | pending |
-| fault div1_unit_slip | caught | caught by div_thresholds (5.5 to 7.1 % with the slip) | met |
+| vdc2_max_fp (project) | <= 1.32 V | 1.312 to 1.439 V over three samples | pending |
+| fault div1_unit_slip | caught | caught by div_thresholds | met |
 
 Every whole-receiver run also prints SN's charges per conduction, the hold
 code's range, AC's minimum and VDC2's band. At tt, full load: SN carries
-0.68 nC forward and 0.31 nC back per conduction, the hold code moves between
-17 and 22, AC's minimum is -0.167 V and VDC2 stays between 1.179 and
-1.252 V. `doc/function_tt.png` shows that run.
+0.68 nC forward and 0.33 nC back per conduction, the hold code moves between
+17 and 23, AC's minimum is -0.174 V and VDC2 stays between 1.172 and
+1.251 V. `doc/function_tt.png` shows that run.
 
 ![whole receiver at tt](doc/function_tt.png)
 
 The steering hold makes the split between the rails at typical (doc/notes.md
-2 and 5). What is open is mostly at the corners and at light VDC1 load with
-strong input, where SP's clamp mode feeds VDC1 in skipped periods and VDC1
-relaxes against the AC clamp; the solver stops in that relaxation too
-(doc/notes.md 6 and 7).
+2 and 5). With EN_P low, SP now stays off and a clamp from AC to VDC2 limits
+the free lobe, so VDC1 no longer climbs at light VDC1 load (doc/notes.md 7).
+What is open is mostly at the corners, and the solver's stops on
+'timestep too small', which took the figures of 26 of the 85 coil-fed runs
+(doc/notes.md 6).
 
 ## Tools
 
@@ -126,26 +125,28 @@ trade study.
 ## CI time table
 
 From the same clean-clone run (`tools/ci_times.py` on its run folders): the
-whole `.ci/run` took 3,940 s on 8 cores, 477 CPU-minutes in all (the shell's
+whole `.ci/run` took 1,964 s on 8 cores, 233 CPU-minutes in all (the shell's
 `time`), build and tests 22 s. Each simulation is one ngspice thread, so the
-sum of run times stands for CPU time. The whole receiver costs 1.7 to 1.9
-CPU-minutes per simulated microsecond, where the aim is 0.45: CI is over its
-30-minute aim, and on a 2-core machine it would not fit in 120 minutes
-(doc/notes.md 6). Runs that stopped are left out of the sums.
+sum of run times stands for CPU time. The coil-fed receiver costs 0.92 to
+1.13 CPU-minutes per simulated microsecond (1.7 to 1.9 in the run before;
+the aim is 0.45). Runs that stopped are left out of the sums, and they are
+why the total is under 250: had every run finished, about 320 CPU-minutes
+would be needed, which is over the 200 budget and would not fit 120 minutes
+on a 2-core machine (doc/notes.md 6).
 
 | bench (rows) | runs | simulated (us) | sum of run times (min) | per simulated us (min) | longest run (min) | first start to last end (min) |
 |---|---|---|---|---|---|---|
-| function (function_tt, function) | 3 | 4.4 | 8.1 | 1.85 | 2.8 | 2.8 |
-| pce (pce, pce_stretch) | 10 | 14.6 | 26.5 | 1.82 | 2.9 | 5.5 |
-| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 44 of 48 | 64.2 | 118.7 | 1.85 | 3.8 | 17.8 |
-| xreg (xreg_vdc1, xreg_vdc2) | 9 of 12 | 112.7 | 195.1 | 1.73 | 23.7 | 44.1 |
-| recovery | 6 | 39.6 | 74.9 | 1.89 | 13.4 | 15.6 |
-| stress (device_voltage, vdc2_max, fp_hold) | 2 of 3 | 13.2 | 14.4 | 1.09 | 7.4 | 7.4 |
-| fpclamp (vdc2_max_fp) | 1 of 3 | 2.5 | 3.2 | 1.30 | 3.2 | 3.2 |
-| thresholds | 30 | 300.0 | 11.9 | 0.04 | 0.6 | 3.7 |
+| function (function_tt, function) | 2 of 3 | 2.5 | 2.5 | 1.01 | 1.3 | 1.3 |
+| pce (pce, pce_stretch) | 8 of 10 | 9.9 | 10.7 | 1.08 | 1.6 | 2.7 |
+| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 37 of 48 | 45.8 | 51.8 | 1.13 | 1.8 | 8.3 |
+| xreg (xreg_vdc1, xreg_vdc2) | 3 of 12 | 37.6 | 39.7 | 1.06 | 13.6 | 16.0 |
+| recovery | 4 of 6 | 26.4 | 25.7 | 0.97 | 6.9 | 12.3 |
+| stress (device_voltage, vdc2_max, fp_hold) | 2 of 3 | 13.2 | 12.1 | 0.92 | 6.1 | 6.2 |
+| fpclamp (vdc2_max_fp; trtol 1) | 3 | 7.5 | 11.1 | 1.48 | 4.0 | 4.0 |
+| thresholds | 30 | 300.0 | 13.9 | 0.05 | 1.0 | 3.6 |
 | iq | 3 | 9.0 | 0.6 | 0.07 | 0.2 | 0.3 |
-| bias (bias_startup) | 3 | 30.0 | 0.2 | 0.01 | 0.1 | 0.1 |
-| divthr (div_thresholds) | 3 | 240.0 | 0.4 | 0.00 | 0.1 | 0.2 |
+| bias (bias_startup) | 3 | 30.0 | 0.1 | 0.00 | 0.0 | 0.1 |
+| divthr (div_thresholds) | 3 | 240.0 | 0.3 | 0.00 | 0.1 | 0.2 |
 | logic (logic_bench, logic_reset; Icarus) | 1 | | under 0.2 | | | |
 
 ## Documents

@@ -352,8 +352,32 @@ not change with itl4 between 10 and 100, so no point reaches the limit.
 The adopted settings are therefore gear, trtol 7 and the floors above, with
 10-period windows in the steady-state decks (the drift check scaled to the
 same rate, 0.75 % between the window's halves). The function deck at tt
-took 83 s for 1.238 us (`signoff sim`, 2026-12-21), about 1.05 CPU-minutes
+took 83 s for 1.238 us (`signoff sim`, 2026-12-21, with a first cut of
+the tank clamp of section 7 in the tree), about 1.05 CPU-minutes
 per simulated microsecond, against 1.5 to 1.9 before and the 0.45 aim.
+The decks without the coil (thresholds, iq) and fpclamp keep trtol 1:
+with 7, ngspice's transient fallback for the operating point failed in two
+threshold samples at slow_cold (a first clean-clone run of 2026-12-21,
+07:58), which trtol 1 ran through (hand run of one of them: 0.72 %).
+
+The price is robustness. The clean-clone run named in the README (trtol 7
+in the coil-fed decks) stopped 26 of its 85 coil-fed runs on 'timestep too
+small' (function 1, pce 2, rails 11, xreg 9, recovery 2, stress 1), against
+10 with trtol 1 in the run before, so only three of the twelve 12.5 us xreg
+runs finished. Its finished coil-fed runs cost 0.92 to 1.13 CPU-minutes per
+simulated microsecond; had all 85 finished, the run would have needed
+about 320 CPU-minutes rather than the 233 it took. A stop also makes the
+run cheaper, so part of the time saved is figures lost. Tighter charge
+floors trade the other way: chgtol 1e-14 ran the xreg deck at tt through
+where 1e-13 stopped at 0.85 us, and the light-load rails case at tt as
+well, but cost 45 % more on the function deck (124 against 86 s), about
+what trtol 1 costs; 3e-14 stopped the function deck at tt at 1.12 us. The
+stops come at switching edges (an SP edge, SN's turn-on coinciding with
+the falling CLK edge that updates the hold code, acmp_n's arm latch), and
+which edge stops a run depends on the step sequence, so no setting tried
+removes them; the cure has to come from the circuit's numerically hard
+spots (floating stack nodes, edges that coincide with the controller's
+events), which is left open.
 
 ### Operating-point presets
 
@@ -487,6 +511,10 @@ the two); tt at VIN 2.0 with both loads light had none in the second.
   ground, so it stays off in passive doubling. In the open-loop core bench
   at VIN 2.4 (block, core_diode) SP's charge in a skipped period fell from
   0.119 to 0.0001 nC at tt; a lobe that stays under the trip keeps its
-  energy in the tank. In the receiver (tt, VIN 2.4, 0.5 / 2.5 mA, signoff
-  sim of 2026-12-21) VDC1 then ran at 3.05 to 3.09 V instead of 3.23 V,
-  with AC peaks up to 3.59 V, close to the 3.6 V device limit.
+  energy in the tank. In the receiver (tt, VIN 2.4, 0.5 / 2.5 mA) VDC1
+  averaged 3.093 V in the clean-clone run named in the README (second
+  sample; the first stopped), against 3.227 V before. Its AC peaks reach
+  3.65 V at fast_hot with both loads light (same run), past the 3.6 V
+  device limit: the trip sits on VDC1 (3.07 V in that run), and the
+  comparator and driver add about 1.7 ns (block figure). Open
+  (device_voltage).
