@@ -72,8 +72,9 @@ XMrn ramp reqb gnd gnd sg13_hv_nmos w=0.5u l=10u
 * Each hold bit grounds the bottom plate of its capacitor; an unselected
 * plate floats and follows the ramp, so the bits need no level shifting.
 * While SN is off (out_n low) every plate is reset to ground, so none is
-* left to leakage; the reset ends with the request, before the ramp rises,
-* so an unselected plate stays above ground through the hold.
+* left to leakage. The reset ends one inverter after the request, while the
+* ramp is still low, so an unselected plate stays above ground through the
+* hold.
 XC0 ramp p0 cap_cmim w=1.42u l=1.42u
 XC1 ramp p1 cap_cmim w=2.0u l=2.0u
 XC2 ramp p2 cap_cmim w=2.86u l=2.86u

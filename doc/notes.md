@@ -307,15 +307,16 @@ about 22 ms a time point.
 
 ### Time step control
 
-A profile of the function deck at tt (perf, 0.15 us) put about 55 % of the
-time in the PSP model's evaluation and 10 % in the matrix factorisation;
-the per-iteration cost follows the device count (about 280 PSP instances,
-3.7 ms an iteration). The count of iterations follows the time points, and
-with the controller's XSPICE devices in the circuit ngspice lowers trtol
-from 7 to 1 for the whole circuit, so every switching edge is taken in
-10 to 50 ps steps. Hand runs of the function deck at tt (1.46 us, one run
-folder each, four to eight runs at a time, so the CPU times carry about
-15 % of load noise):
+A profile of the function deck at tt (perf over 0.15 us, hand run of
+2026-12-21, schematic) put about 55 % of the time in the PSP model's
+evaluation and 10 % in the matrix factorisation; the per-iteration cost
+follows the device count (about 280 PSP instances, 3.7 ms an iteration).
+The count of iterations follows the time points, and with the
+controller's XSPICE devices in the circuit ngspice lowers trtol from 7 to
+1 for the whole circuit, so every switching edge is taken in 10 to 50 ps
+steps. Hand runs of the function deck at tt on the schematic (2026-12-21,
+1.46 us, one run folder each, four to eight runs at a time, so the CPU
+times carry about 15 % of load noise):
 
 | settings | CPU-s | time points | iterations | VDC1 / VDC2 / PCE |
 |---|---|---|---|---|
@@ -509,8 +510,8 @@ the two); tt at VIN 2.0 with both loads light had none in the second.
   from AC to VDC2, the tank's own terminals, so the coil current
   circulates through it and no rail is charged. Its gate follows AC below
   ground, so it stays off in passive doubling. In the open-loop core bench
-  at VIN 2.4 (block, core_diode) SP's charge in a skipped period fell from
-  0.119 to 0.0001 nC at tt; a lobe that stays under the trip keeps its
+  at VIN 2.4 (block, core_diode, hand runs of 2026-12-21) SP's charge in
+  a skipped period fell from 0.119 to 0.0001 nC at tt; a lobe that stays under the trip keeps its
   energy in the tank. In the receiver (tt, VIN 2.4, 0.5 / 2.5 mA) VDC1
   averaged 3.093 V in the clean-clone run named in the README (second
   sample; the first stopped), against 3.227 V before. Its AC peaks reach
