@@ -7,7 +7,7 @@ Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
 Rtest test 0 100k
-* gear at reltol 1e-3 with 0.1 mV, 1 nA and 0.1 pC floors, a 0.5 ns step
+* gear at reltol 1e-3 with 0.1 mV, 1 pA and 0.1 pC floors, a 0.5 ns step
 * limit, 100 Newton iterations a time point and a 10 Gohm leak on every node
 * (doc/notes.md 6).
-.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 itl4=100 rshunt=1e10
+.options method=gear reltol=1e-3 vntol=1e-4 abstol=1e-12 chgtol=1e-13 itl4=100 rshunt=1e10

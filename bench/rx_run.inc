@@ -1,6 +1,7 @@
 * rx_run.inc: steady state from the regulated operating point, 0.5 us to
 * settle and 10 periods to measure
 .include $ROOT/bench/op_preset.inc
+.include $ROOT/bench/op_nodeset.inc
 .control
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn) v(xdut.fp_n) v(xdut.xcore.xsn.sns)

@@ -12,6 +12,7 @@ ALNOR xreg - each rail's mean across the other rail's load step
 set xtrtol=7
 .endc
 .include $ROOT/bench/op_preset.inc
+.include $ROOT/bench/op_nodeset.inc
 Xlink acl vdc2 link vin={vdd} cref={alnor_cref} ph={alnor_ph} i0={alnor_i0*vdd}
 Vic acl ac 0
 Rtm1 tm1 0 10k

@@ -3,6 +3,7 @@ import os
 import sys
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import preset_cal as pc  # noqa: E402
@@ -83,3 +84,44 @@ def test_the_first_folder_that_has_a_case_wins(tmp_path, capsys):
     j = [i for i, ln in enumerate(text)
          if "cap_carea < 1.4e-15 && vdd < 2.1 && il1 > 1e-3 && il2 < 1e-3" in ln][0]
     assert '"+hold=10"' in text[j + 1]                        # from the second folder
+
+
+WRNODEV = """\
+* Intermediate Transient Solution
+* Circuit: * run at tt, 2.2 v, 27 c
+* Recorded at simulation time: 2e-11
+.ic v(ac) = 1.49447
+.ic v(vdc2) = 1.21
+.ic v(vdc1) = 3
+.ic v(xdut.xsu.low1) = 2.1e-05
+.ic v(xdut.xcore.xan.an) = -0.0125
+"""
+
+
+def test_wrnodev_lines_become_guesses_without_the_held_nodes():
+    nodes = pc.ic_to_nodeset(WRNODEV.splitlines())
+    assert nodes == [("ac", 1.49447), ("xdut.xcore.xan.an", -0.0125)]
+
+
+def test_a_garbled_wrnodev_line_fails():
+    with pytest.raises(ValueError):
+        pc.ic_to_nodeset(WRNODEV.replace(".ic v(ac) = 1.49447", ".ic v(ac) 1.49447").splitlines())
+
+
+def test_a_wrnodev_file_without_nodes_fails():
+    with pytest.raises(ValueError):
+        pc.ic_to_nodeset(["* Intermediate Transient Solution", ".ic v(vdc1) = 3"])
+
+
+def test_nodesets_go_under_each_corners_condition():
+    nodes = {"slow_cold": [("a", 1.0)], "fast_hot": [("a", 2.0)],
+             "tt": [(f"n{k}", 0.5 * k) for k in range(6)]}
+    text = pc.nodeset_lines(nodes)
+    i = text.index(".if (cap_carea > 1.6e-15)")
+    assert text[i + 1] == ".nodeset v(a)=1"
+    j = text.index(".elseif (cap_carea < 1.4e-15)")
+    assert text[j + 1] == ".nodeset v(a)=2"
+    k = text.index(".elseif (cap_carea >= 1.4e-15)")
+    assert text[k + 1] == ".nodeset v(n0)=0 v(n1)=0.5 v(n2)=1 v(n3)=1.5"
+    assert text[k + 2] == "+ v(n4)=2 v(n5)=2.5"
+    assert text[-1] == ".endif"

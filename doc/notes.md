@@ -380,6 +380,80 @@ removes them; the cure has to come from the circuit's numerically hard
 spots (floating stack nodes, edges that coincide with the controller's
 events), which is left open.
 
+### Stops, the operating point and the cost floor
+
+The stops were measured again on one bench at one corner: the rails deck at
+tt, its 16 runs (8 cases, 2 mismatch samples), eight at a time under
+`signoff sim`, one set of files a setting (2026-12-21, schematic). A run
+is counted as collapsed when its operating point failed gmin and source
+stepping and ngspice's transient fallback settled in another state, one in
+passive doubling (the rails 12 to 17 % low); "not settled" is the drift check.
+
+| settings | stopped | collapsed or failed op | not settled | values | CPU-min of finished runs |
+|---|---|---|---|---|---|
+| adopted before (trtol 7, 1 nA floor, chgtol 1e-13) | 7 | 4 | 0 | 5 | 10.9 (9 runs) |
+| trtol 1 | 1 | 4 | 6 | 5 | 26.9 (14) |
+| chgtol 1e-14 | 1 | 4 | 6 | 5 | 26.4 (15) |
+| vntol 1e-6 | 4 | 4 | 0 | 8 | 17.4 (12) |
+| abstol 1e-12 | 2 | 3 | 2 | 9 | 20.2 (14) |
+| no rshunt | 2 | 0 | 6 | 8 | 22.1 (14) |
+| step limit 0.25 ns | 0 | 4 | 6 | 6 | 29.6 (16) |
+| abstol 1e-12, node guesses (adopted) | 3 | 0 | 4 | 9 | 22.5 (13) |
+| the same, chgtol 1e-14 | 2 | 0 | 8 | 6 | 32.7 (14) |
+
+Which run stops is chaotic: the first case above stops at 0.113 us with
+the old settings and runs through with any one of the settings above
+changed, and the
+open-loop receiver (the controller's XSPICE devices replaced by fixed
+sources, hand run of the function deck at tt) stops as well, at 14.5 ns
+with a 1 ns step limit, so the stops are the analog circuit's own. The
+failing point needs 14 step cuts of 101 iterations each, never converges
+even at 5e-21 s and names no node (ngspice names one only when a node's
+own convergence test fails, so a device's test is what fails). The 1 pA current floor
+(abstol 1e-12) costs the same as the 1 nA one (function deck at tt: 84
+against 89 CPU-s, 3,574 against 3,608 time points) and stops about a third
+as often, so it is adopted; thresholds at slow_cold (10 of 10 samples,
+worst 2.61 %), iq and fpclamp at tt give the same figures with it.
+
+Four runs in sixteen collapsed because the operating point with only VDC1,
+VDC2 and the start-up detector given failed its gmin and source stepping.
+bench/op_nodeset.inc now gives every node a starting guess, the node
+voltages 20 ps into the function run of the same corner
+(`tools/preset_cal.py --nodesets` on the `signoff sim` run of function at
+the three corners of 2026-12-21). With it the operating point of the
+mismatch samples converges directly and no run collapsed.
+
+The remaining "not settled" runs are the receiver's own. At VIN 2.4 with
+light loads the hold code and its kick swing by five steps in a cycle of
+four to five periods and VDC2's period means by 1.7 %, and at VIN 2.0 with
+full VDC1 load VDC1 was still rising 0.3 % a period after 0.5 us (rails at
+tt, sample 2 of each case). A least-squares slope over the window instead
+of the two halves changed no verdict (same runs), so the check stays.
+
+Other settings tried on the function deck at tt (hand runs, 1.238 us):
+a 0.7 ns step limit takes 12 % fewer points but 11 % more iterations; a 1 or
+2 ns limit stops within 0.25 us even with chgtol 1e-14 or trtol 1; chgtol
+1e-15 runs through with a 1 ns limit but takes 7,510 points and twice the
+time; reltol 2e-3 saves 18 % but leaves VDC1 drifting 1.75 % over the
+window, so it changes the answer; KLU saves 7 %, and the kit warns that it
+fails on some circuits, so it is not used. Of the points, 59 % sit at the
+0.5 ns step limit and the rest cover SP's gate and driver, acmp_n's ramp
+detector and SN's gate, about 90 a period. A profile (perf, the same deck)
+gives 47 % to PSP's evaluation, 12 % to the maths library under it, 31 % to
+ngspice's matrix work and 2 % to the resistor model. No setting of the
+simulator brings a coil-fed run below about 1 CPU-minute per simulated
+microsecond.
+
+That sets a floor under CI. The locked rows ask for 85 coil-fed runs and
+293 us of receiver time (xreg alone, 12 runs of 12.52 us, is 150 us), so at
+1.0 to 1.1 CPU-minutes per microsecond the sign-off run needs 300 to 320
+CPU-minutes once no run stops, about 40 minutes on 8 cores and over 2.5
+hours on 2. Meeting 200 CPU-minutes would need 0.6 per microsecond, half
+the devices or half the iterations of today's receiver. This is the third
+recorded attempt at the budget (the first cut's 413 to 477 CPU-minutes,
+233 with stops after the second), and the budget stays open until the plan
+changes what CI simulates or how.
+
 ### Operating-point presets
 
 Each steady-state deck starts from the regulated operating point of its
