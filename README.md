@@ -120,8 +120,9 @@ needs and prints `signoff/pending`):
 
 After a change to the core, `signoff sim signoff/alnor.toml function pce
 rails -j 8` followed by `tools/preset_cal.py build/signoff/alnor.sim.function+pce+rails >
-bench/op_preset.inc` regenerates the steady-state decks' starting points
-(doc/notes.md 6).
+bench/op_preset.inc` regenerates the steady-state decks' starting points,
+and `tools/preset_cal.py --nodesets build/signoff/alnor.sim.function+pce+rails >
+bench/op_nodeset.inc` their operating-point guesses (doc/notes.md 6).
 
 `make study` runs the idealised steering-hold study of `doc/notes.md`
 (twelve cases, six at a time); `model/study/sweep.sh` runs the first cut's
