@@ -12,7 +12,7 @@ CTRL_SV := rtl/ctrl.sv
 CTRL_SYN := build/ctrl/ctrl_syn.v
 CTRL_VVP := build/ctrl/ctrl.vvp
 
-.PHONY: build logic test test-py test-logic sim signoff netlist study clean
+.PHONY: build logic test test-py test-logic sim signoff netlist study flow clean
 
 build: logic netlist
 
@@ -55,6 +55,10 @@ signoff: build
 # the idealised steering-hold study, extra settings in STUDY="key=value ..."
 study:
 	tclsh model/study/run.tcl build/study --sweep12 $(STUDY)
+
+# the controller through ORFS to a routed block, output in build/flow
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build

@@ -100,6 +100,9 @@ What is open is mostly at the corners, and the solver's stops on
   with Icarus Verilog; Yosys (synthesis onto sg13g2_stdcell); Python 3 with
   NumPy (the benches' measurements, `bench/rxmeas.py`); pytest, which
   `make test` installs into a venv under `build/`; tclsh for the study.
+- OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) with OpenROAD,
+  for the controller's routed block (`make flow`, about 3 to 4 minutes on
+  two threads, output in `build/flow`).
 - The kit in `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default).
 
 ## Commands

@@ -593,3 +593,22 @@ the two); tt at VIN 2.0 with both loads light had none in the second.
   device limit: the trip sits on VDC1 (3.07 V in that run), and the
   comparator and driver add about 1.7 ns (block figure). Open
   (device_voltage).
+
+## 8. The controller's layout flow
+
+`make flow` runs `rtl/ctrl.sv` through the stock ORFS flow for ihp-sg13g2
+(flow/config.mk, flow/ctrl.sdc, flow/flow.tcl), timed at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate. Both CLK
+edges are timed as the circuit uses them. VFB1 and VFB2 are taken as settled
+5 ns before either edge, and the outputs must settle within a quarter
+period, which is what the switch drivers allow. In the run of 2026-12-21
+(routed layout with the flow's own parasitics) the block (1,999 um2 of
+cells, 28 % utilisation) met setup with 3.79 ns at the slow corner, on
+VFB2 to the hold code, so the slack is mostly the 5 ns we assume for the
+regulation comparator and a slower comparator eats into it first. Hold was
+met with 0.12 ns at the fast corner, on the reset synchroniser, and the
+detailed router finished with 0 violations (71, 22 and 40 in its first
+three passes). The platform carries an older Liberty revision, so the flow
+reads the kit's files, and the clock tree clusters at most 8 sinks because
+the Liberty fanout limit of 8 also binds the clock net. The flow took 176
+to 238 s wall on two threads.
