@@ -98,14 +98,16 @@ WRNODEV = """\
 """
 
 
-def test_wrnodev_lines_become_guesses_without_the_held_nodes():
+def test_wrnodev_lines_become_guesses_on_the_receivers_nodes_only():
     nodes = pc.ic_to_nodeset(WRNODEV.splitlines())
-    assert nodes == [("ac", 1.49447), ("xdut.xcore.xan.an", -0.0125)]
+    assert nodes == [("xdut.xcore.xan.an", -0.0125)]
 
 
 def test_a_garbled_wrnodev_line_fails():
     with pytest.raises(ValueError):
         pc.ic_to_nodeset(WRNODEV.replace(".ic v(ac) = 1.49447", ".ic v(ac) 1.49447").splitlines())
+    with pytest.raises(ValueError):
+        pc.ic_to_nodeset(WRNODEV.replace("= -0.0125", "= -0.0125x").splitlines())
 
 
 def test_a_wrnodev_file_without_nodes_fails():

@@ -89,12 +89,15 @@ NODESET_HEADER = """\
 """
 
 # nodes that op_preset.inc fixes with .ic, left out of the guesses
-HELD = ("vdc1", "vdc2", "xdut.xsu.low1", "xdut.xsu.low2")
+HELD = ("xdut.xsu.low1", "xdut.xsu.low2")
 
 
 def ic_to_nodeset(lines):
-    """[(node, volts)] from wrnodev's '.ic v(node) = value' lines, without
-    the held nodes; a line that is neither a comment nor such a line fails."""
+    """[(node, volts)] of the receiver's own nodes (under xdut) from
+    wrnodev's '.ic v(node) = value' lines, without the held nodes. The
+    bench's nodes (coil, loads) differ between decks and are left out: a
+    guess on the coil's nodes failed the xreg deck's operating point. A line
+    that is neither a comment nor such a line fails."""
     out = []
     for ln in lines:
         ln = ln.strip()
@@ -103,7 +106,7 @@ def ic_to_nodeset(lines):
         m = re.fullmatch(r"\.ic v\(([^()\s]+)\) = ([-+0-9.eE]+)", ln)
         if m is None:
             raise ValueError(f"unparsed wrnodev line: {ln!r}")
-        if m.group(1) not in HELD:
+        if m.group(1).startswith("xdut.") and m.group(1) not in HELD:
             out.append((m.group(1), float(m.group(2))))
     if not out:
         raise ValueError("no node voltages")
