@@ -417,11 +417,15 @@ worst 2.61 %), iq and fpclamp at tt give the same figures with it.
 
 Four runs in sixteen collapsed because the operating point with only VDC1,
 VDC2 and the start-up detector given failed its gmin and source stepping.
-bench/op_nodeset.inc now gives every node a starting guess, the node
-voltages 20 ps into the function run of the same corner
+bench/op_nodeset.inc now gives every node of the receiver a starting
+guess, the node voltages 20 ps into the function run of the same corner
 (`tools/preset_cal.py --nodesets` on the `signoff sim` run of function at
 the three corners of 2026-12-21). With it the operating point of the
-mismatch samples converges directly and no run collapsed.
+mismatch samples converges directly and no run collapsed. The bench's own
+nodes (coil, loads) are left out: with guesses on the coil's nodes as well,
+the xreg deck's operating point at tt failed in both samples of
+xreg_step 1 and the runs started in passive doubling (`signoff sim` of
+xreg at tt), where guesses on the receiver alone converge directly.
 
 The remaining "not settled" runs are the receiver's own. At VIN 2.4 with
 light loads the hold code and its kick swing by five steps in a cycle of
