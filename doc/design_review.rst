@@ -182,9 +182,12 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
        budget.
      - medium
      - Measured before and after (doc/notes.md 6): trtol 7 in the coil-fed
-       decks, the hold plates reset, 10-period windows; 0.92 to 1.13
-       CPU-minutes per simulated us. The 0.45 aim and the 200 CPU-minute
-       budget are not reached, and trtol 7 stops more runs.
+       decks, the hold plates reset, 10-period windows, a 1 pA current
+       floor; about 1 CPU-minute per simulated us, which no solver setting
+       tried goes below. The locked rows need 293 us of receiver time, so
+       the 0.45 aim and the 200 CPU-minute budget are not reached (three
+       recorded attempts); the budget waits for a change of what CI
+       simulates.
      - README's CI time table (clean-clone run of 2026-12-21, 08:43).
    * - R26
      - The bench's EMF followed the receiver's own C_RX.
@@ -224,11 +227,12 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
      - high
      - A bench-only preset of the code (``rtl/tb/ctrl_preset.sv``, +hold),
        the rails' start values and the start-up detector's state per case and
-       corner (``bench/op_preset.inc``), the tank started swinging
+       corner (``bench/op_preset.inc``), a starting guess for every node of
+       the receiver (``bench/op_nodeset.inc``), the tank started swinging
        (``bench/link.spice``); each steady deck refuses a window whose means
-       drift by more than 1 % of the target.
-     - ``tests/test_rxmeas.py`` (drift refusal); the preset's own tests in
-       ``rtl/tb``; function, pce and rails.
+       drift by more than 0.75 % of the target between its halves.
+     - ``tests/test_rxmeas.py`` (drift refusal); ``tests/test_preset_cal.py``;
+       the preset's own tests in ``rtl/tb``; function, pce, rails and xreg.
    * - C1
      - Shedding surplus drops VDC2 below the logic's supply.
      - high

@@ -403,13 +403,16 @@ passive doubling (the rails 12 to 17 % low); "not settled" is the drift check.
 
 Which run stops is chaotic: the first case above stops at 0.113 us with
 the old settings and runs through with any one of the settings above
-changed, and the
-open-loop receiver (the controller's XSPICE devices replaced by fixed
-sources, hand run of the function deck at tt) stops as well, at 14.5 ns
-with a 1 ns step limit, so the stops are the analog circuit's own. The
-failing point needs 14 step cuts of 101 iterations each, never converges
-even at 5e-21 s and names no node (ngspice names one only when a node's
-own convergence test fails, so a device's test is what fails). The 1 pA current floor
+changed. The failing point needs 14 step cuts of 101 iterations each
+(1,000 iterations a point fail the same way), never converges even at
+5e-21 s and names no node, and the IHP PSP and resistor models contain no
+limiting that could keep a device from converging. The same 16 rails
+cases with the controller's XSPICE devices replaced by fixed sources (the
+preset code, EN_P high; hand runs with the old settings) stopped 2 times
+instead of 7, and those two name the node AC. So most stops of the
+closed-loop receiver come with the controller's event-driven devices (the
+bridges or the co-simulation, which ngspice does not name), and the rest
+are the analog circuit's own at AC. The 1 pA current floor
 (abstol 1e-12) costs the same as the 1 nA one (function deck at tt: 84
 against 89 CPU-s, 3,574 against 3,608 time points) and stops about a third
 as often, so it is adopted; thresholds at slow_cold (10 of 10 samples,
