@@ -412,7 +412,16 @@ preset code, EN_P high; hand runs with the old settings) stopped 2 times
 instead of 7, and those two name the node AC. So most stops of the
 closed-loop receiver come with the controller's event-driven devices (the
 bridges or the co-simulation, which ngspice does not name), and the rest
-are the analog circuit's own at AC. The 1 pA current floor
+are the analog circuit's own at AC. With the co-simulation replaced by
+ngspice's own digital primitives (EN_P from VFB1 through a d_dff on CLK's
+rising edge, hold0 toggled by a d_dff on every falling edge, the other
+bits fixed at the preset; the same bridges and buffers), the 16 cases ran
+through without a stop, twice. Giving the co-simulation a 0.6 ns output
+delay, longer than any step, so that it never truncates a step, did not
+help (5 stops in 16 with the adopted settings). So the stops follow the
+Icarus co-simulation itself. Running the controller's gate netlist as
+ngspice digital primitives instead, with the preset as the flip-flops'
+initial states, is the cure this points to; it is not built yet. The 1 pA current floor
 (abstol 1e-12) costs the same as the 1 nA one (function deck at tt: 84
 against 89 CPU-s, 3,574 against 3,608 time points) and stops about a third
 as often, so it is adopted; thresholds at slow_cold (10 of 10 samples,
