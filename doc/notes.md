@@ -628,3 +628,70 @@ three passes). The platform carries an older Liberty revision, so the flow
 reads the kit's files, and the clock tree clusters at most 8 sinks because
 the Liberty fanout limit of 8 also binds the clock net. The flow took 176
 to 238 s wall on two threads.
+
+## 9. The real-number model
+
+The model (model/alnor_model.sv) is the receiver written as equations that
+move every 25 ps. The coil current follows the EMF of bench/link.spice;
+whatever enters AC charges C_RX, whatever enters VDC1 charges CL1, and what
+the three nodes gain together charges CL2, whose MOS part follows its bias.
+SP and SN are conductances that their comparators switch after measured
+delays, or square-law diodes in passive doubling, and the phase controller
+is rtl/ctrl.sv itself. Gate drive is an energy per switching drawn from
+VDC1. The start-up detector sees each rail through a lag of about 1 us.
+
+model/bench.py writes every parameter from block decks at the run's corner
+(about 50 s in all), runs the model for 21 us from discharged outputs in
+Icarus, and runs bench/pce.spice at the same corner:
+
+| parameters | deck | how |
+|---|---|---|
+| SN and SP on-conductance at VDC1 3.0 and 2.0 V | char_sw | slope over +-0.1 V |
+| passive diodes, SN's junction | char_sw | I = K (V - VT)^2 above 1 mA |
+| tank clamp, tank shunt | char_sw, char_rest | ISAT tanh(V / VK) + GOUT V |
+| VDC2 clamp, quiescent currents | char_rest | DC |
+| C_RX, CL1, CL2 against bias, AC's own 3.3 pF | char_sw, char_node | at 13.56 MHz |
+| trips, delays, hold step, energy per switching, EMF | char_core | slow ramps, then cycles at the receiver's slopes |
+| windows, clock recovery, start-up detector, AC clamp | char_logic | slow ramps, then fast ones |
+
+The start-up time is read as the recovery bench reads it, and the PCE over
+the run's last 27 periods. Model bench runs of 2026-12-21 (`signoff sim`
+of model at each corner, transistors on the schematic):
+
+| corner | PCE, model / transistor | error | VDC1, model / transistor | start-up (model) |
+|---|---|---|---|---|
+| tt | 74.31 / 73.86 % | 0.45 pts | 3.004 / 2.978 V | 4.35 us |
+| slow_cold | 76.80 / 76.94 % | 0.14 pts | 2.839 / 2.826 V | none: VDC1 ends at 2.846 V |
+| fast_hot | 54.10 / 57.13 % | 3.03 pts | 3.065 / 2.928 V | 3.61 us |
+
+At slow_cold the model is short of input power just as the receiver is
+(section 5 and the function row). At fast_hot the receiver's VDC1 sits 4 %
+short, so SP conducts every period and the receiver draws 15.4 mW. The
+model gives VDC1 a little more charge, so VDC1's window skips periods, the
+tank clamp lets AC reach VDC1 + 0.55 V, and it draws 17.3 mW. The model is
+sensitive to the capacitance at AC (8 pF more moved its PCE by 1.6 points),
+which is where to look first.
+
+Not in the model: the VDC2 clamp's own loop (it is static), P4's gate drive,
+the gate transition (a step at half swing), comparator delays at other
+slopes, supply dependence of the thresholds, mismatch and the logic's own
+current. A start-up that never gets within 5 % prints no time, which fails
+model_startup, while the run still prints its PCE comparison.
+
+Failures met while building it:
+- SP's trip was measured 0.05 V too high with VMAX held ideal in
+  char_core. The real selector lets VMAX lag AC, and the forward bias of the
+  comparator's input n-well trips it earlier (tt 0.174 to 0.121 V). With the
+  ideal VMAX the model's AC overshot and fast_hot's error was 4.8 points.
+  The fix was to put the real selectors in char_core.
+- Every comparator event was two steps late, and the PCE at tt moved 0.44
+  points between 25 and 12.5 ps. The delays now take the two steps out, and
+  12.5 ps moves it 0.06 points.
+- A run starting at the rails' targets did not settle at slow_cold within
+  4.5 us, because the detector's lag holds reset for a microsecond and the
+  rails sag. One run from discharged outputs now serves both figures.
+
+Cost: 3.0 to 3.5 CPU-minutes per corner on a shared machine (block decks
+about 50 s, model about 60 s, transistor PCE 73 to 92 s). A Verilator build
+runs the model part in about 2 s after an 18 s compile, with identical
+waveform rows over 2 us at tt; Icarus is kept because CI installs it.
