@@ -695,3 +695,59 @@ Cost: 3.0 to 3.5 CPU-minutes per corner on a shared machine (block decks
 about 50 s, model about 60 s, transistor PCE 73 to 92 s). A Verilator build
 runs the model part in about 2 s after an 18 s compile, with identical
 waveform rows over 2 us at tt; Icarus is kept because CI installs it.
+
+## 10. Linear loops and their margins
+
+Three blocks close linear loops: the VDC2 clamp in ovp (its amplifier, the
+1:200 mirror and the shunt, around CL2 and the load), acmp_p's reference
+(MP2 diode-connected through Rc and Rn, with Cu and Ct on the taps) and the
+bias core (the beta multiplier and its start-up). The other blocks are
+comparators with hysteresis, latches, drivers, switches or passive parts,
+and the rails regulate through comparators and the hold code, a sampled
+bang-bang loop with no linear margin.
+
+`bench/stability.spice` breaks each loop at one gate without moving the
+operating point. Two copies of the block hold that transistor's gate at the
+real gate's voltage and at that voltage plus the injection, and the
+difference of their drain currents is added to the real drain, so the real
+transistor acts on the injected voltage while its own gate still loads the
+loop. A break at ovp's vdc2 pin would see no loop at all, because the clamp
+senses VDC2 at the pin that its shunt drains. On a split copy of acmp_p the
+method agreed with Tian's double injection within 0.2 dB and 1 degree around
+the crossing (hand run, tt, schematic). The copies must be identical, so the
+method holds without mismatch, which the row does not ask for.
+
+| loop | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VDC2 clamp | -29.9 deg at 0.25 MHz | -34.2 deg at 0.25 MHz | -11.4 deg at 0.35 MHz |
+| acmp_p reference | 55.1 deg at 30 MHz | 49.5 deg at 24 MHz | 63.3 deg at 38 MHz |
+| bias core (largest loop gain) | -5.79 dB | -5.77 dB | -5.74 dB |
+
+(`signoff sim signoff/alnor.toml stability` of 2026-12-21, schematic; the
+worst case of each loop over VDC1 1.8 to 3.3 V, the clamp from 10 uA to the
+link's full power dumped into VDC2, with 0.5 and 2.5 mA loads.)
+
+The VDC2 clamp is unstable near idle. VDC2's 10 nF and the amplifier's
+output o1 give it two low poles, its DC gain is 30 to 73 dB, and the mirror
+adds a pole at the shunt's gate that falls with the shunt's current, so the
+margin is negative from 10 uA to about 0.5 mA. In a hand run at tt a 10 uA
+step at about 20 uA of shunt current grew into a steady oscillation, 9 mV
+peak to peak on VDC2 with the shunt's gate swinging 0.24 to 0.60 V. This is
+also a likely part of the clamp's overshoot in vdc2_max and vdc2_max_fp.
+
+A first attempt at the fix puts a series R-C from o1 to ground, a zero under
+the crossing that leaves VDC2's capacitor as the one dominant pole. With
+100 kohm and 200 pF (a scratch copy of ovp, `signoff sim` of stability)
+the clamp's worst margin became 75.0 deg at tt and 68.7 deg at fast_hot;
+at slow_cold the deck's clamp case at 10 uA no longer reached its current
+(0.46 uA), which the measurement refuses, so that corner has no figure yet.
+1 Mohm with 20 pF, a tenth of the area, gave only 17.7 and 20.7 deg, because
+the resistor then isolates the capacitor at the crossing. 200 pF of MIM is
+about 0.13 mm2, so the next attempt should try MOS capacitance under the
+MIM and the clamp's response from idle (vdc2_max, blk_ovp's pulse case,
+fpclamp) before the fix goes into the circuit.
+
+The bias core is positive feedback with a loop gain of about 0.5 at every
+frequency, so it has no crossing and cannot ring. `bench/loopmeas.py`
+judges it by that gain (below one from 1 Hz to 10 GHz, phase 180 +- 30 deg
+at 1 Hz) rather than by a phase margin.
