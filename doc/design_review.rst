@@ -48,7 +48,8 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
      - medium
      - The hold sheds the surplus; P4 only at code 31 (the study never
        entered P4 at full load).
-     - pce at fast_hot (VIN 2.4); the model's P4 term waits for the model.
+     - pce at fast_hot (VIN 2.4); model_pce (the model has P4 and the tank
+       shunt, not yet their gate drive).
    * - R5
      - The VDC2 budget contradicted itself.
      - high
@@ -60,7 +61,8 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
      - VDC1's droop was misquoted.
      - low
      - Corrected in the plan (3.25 V/us).
-     - The model's droop term waits for the model.
+     - model_pce and model_startup (``model/alnor_model.sv`` charges CL1
+       from SP and discharges it by the load).
    * - R7
      - The decision at the clock edge saw a stale VDC2.
      - medium
