@@ -190,7 +190,7 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
        the 0.45 aim and the 200 CPU-minute budget are not reached (three
        recorded attempts); the budget waits for a change of what CI
        simulates.
-     - README's CI time table (clean-clone run of 2026-12-21, 08:43).
+     - README's CI time table (clean-clone run of 2026-12-21, 12:24).
    * - R26
      - The bench's EMF followed the receiver's own C_RX.
      - high

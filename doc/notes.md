@@ -361,7 +361,7 @@ with 7, ngspice's transient fallback for the operating point failed in two
 threshold samples at slow_cold (a first clean-clone run of 2026-12-21,
 07:58), which trtol 1 ran through (hand run of one of them: 0.72 %).
 
-The price is robustness. The clean-clone run named in the README (trtol 7
+The price is robustness. The clean-clone run of 2026-12-21, 08:43 (trtol 7
 in the coil-fed decks) stopped 26 of its 85 coil-fed runs on 'timestep too
 small' (function 1, pce 2, rails 11, xreg 9, recovery 2, stress 1), against
 10 with trtol 1 in the run before, so only three of the twelve 12.5 us xreg
@@ -469,6 +469,14 @@ the devices or half the iterations of today's receiver. This is the third
 recorded attempt at the budget (the first cut's 413 to 477 CPU-minutes,
 233 with stops after the second), and the budget stays open until the plan
 changes what CI simulates or how.
+
+The clean-clone run with these settings (2026-12-21, 12:24, commit
+cd2c5fe, the README's figures) took 29.7 minutes on 8 cores and 223
+CPU-minutes, and 21 of its 85 coil-fed runs stopped (rails 8, xreg 9,
+recovery 2, stress 1, pce 1), against 26 in the run of 08:43; no run
+collapsed at its operating point. The xreg runs that stopped did so
+between 0.7 and 9.1 us, and the three that finished (fast_hot) took about
+12 minutes each.
 
 ### Operating-point presets
 
@@ -603,7 +611,7 @@ the two); tt at VIN 2.0 with both loads light had none in the second.
   at VIN 2.4 (block, core_diode, hand runs of 2026-12-21) SP's charge in
   a skipped period fell from 0.119 to 0.0001 nC at tt; a lobe that stays under the trip keeps its
   energy in the tank. In the receiver (tt, VIN 2.4, 0.5 / 2.5 mA) VDC1
-  averaged 3.093 V in the clean-clone run named in the README (second
+  averaged 3.093 V in the clean-clone run of 2026-12-21, 08:43 (second
   sample; the first stopped), against 3.227 V before. Its AC peaks reach
   3.65 V at fast_hot with both loads light (same run), past the 3.6 V
   device limit: the trip sits on VDC1 (3.07 V in that run), and the
