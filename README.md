@@ -94,8 +94,8 @@ The steering hold makes the split between the rails at typical (doc/notes.md
 the free lobe, so VDC1 no longer climbs at light VDC1 load (doc/notes.md 7).
 What is open is mostly at the corners, the VDC2 clamp's unstable loop
 (doc/notes.md 10), and the solver's stops on 'timestep too small', which
-took the figures of 21 of the 85 coil-fed runs. The stops follow the
-controller's Icarus co-simulation (doc/notes.md 6).
+took the figures of 21 of the 85 coil-fed runs. The stops come with the
+controller's digital activity (doc/notes.md 6).
 
 ## Tools
 

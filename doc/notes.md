@@ -413,15 +413,20 @@ instead of 7, and those two name the node AC. So most stops of the
 closed-loop receiver come with the controller's event-driven devices (the
 bridges or the co-simulation, which ngspice does not name), and the rest
 are the analog circuit's own at AC. With the co-simulation replaced by
-ngspice's own digital primitives (EN_P from VFB1 through a d_dff on CLK's
-rising edge, hold0 toggled by a d_dff on every falling edge, the other
-bits fixed at the preset; the same bridges and buffers), the 16 cases ran
-through without a stop, twice. Giving the co-simulation a 0.6 ns output
-delay, longer than any step, so that it never truncates a step, did not
-help (5 stops in 16 with the adopted settings). So the stops follow the
-Icarus co-simulation itself. Running the controller's gate netlist as
-ngspice digital primitives instead, with the preset as the flip-flops'
-initial states, is the cure this points to; it is not built yet. The 1 pA current floor
+a stand-in of ngspice's own digital primitives (EN_P from VFB1 through a
+d_dff on CLK's rising edge, hold0 toggled by a d_dff on every falling edge,
+the other bits fixed at the preset; the same bridges and buffers), the 16
+cases ran through without a stop, twice. Giving the co-simulation a 0.6 ns
+output delay, longer than any step, so that it never truncates a step, did
+not help (5 stops in 16 with the adopted settings). The whole gate netlist
+translated cell by cell into ngspice digital primitives (a scratch
+translation, started from reset since it had no preset) still stopped 3 of
+the 16 cases, also with the cause unrecorded. So the stops do not follow
+Icarus alone: they come with the controller's full activity, most likely
+the hold code's bits switching together through the bridges and the
+buffers into acmp_n, which the stand-in did not do. Finding the device
+that keeps reporting non-convergence there is the next step; ngspice 45
+does not name it. The 1 pA current floor
 (abstol 1e-12) costs the same as the 1 nA one (function deck at tt: 84
 against 89 CPU-s, 3,574 against 3,608 time points) and stops about a third
 as often, so it is adopted; thresholds at slow_cold (10 of 10 samples,
