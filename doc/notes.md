@@ -764,3 +764,16 @@ The bias core is positive feedback with a loop gain of about 0.5 at every
 frequency, so it has no crossing and cannot ring. `bench/loopmeas.py`
 judges it by that gain (below one from 1 Hz to 10 GHz, phase 180 +- 30 deg
 at 1 Hz) rather than by a phase margin.
+
+A first attempt at the second circuit fault, the one that must move a model
+figure, planted a slip in vmax_sel (the local capacitor's multiplier 3
+instead of 30, 4 pF against SP's 14 pC turn-off charge). The model bench
+characterises the core with the real selectors, and with the slip the
+model's rails no longer settled at tt or fast_hot, so the bench exited
+without a figure. The sign-off faults check counts a fault as caught only
+when a row goes from pass to fail by its figure, so the clean-clone run of
+2026-12-21, 13:10 (commit 26acd30) ended SIGNOFF FAIL on that fault alone
+(the spec rows as in the run of 12:24), and the fault was taken out again.
+The next attempt needs a slip that moves the model's PCE error past 4
+points while both simulations still settle.
+
