@@ -123,6 +123,9 @@ def fit_square_law(v, i, i_min=1e-3):
     return float(slope * slope), float(-icpt / slope)
 
 
+SATURATING_TOL = 0.01                   # of the largest current and of G0
+
+
 def fit_saturating(v, i, knee_fraction=0.5):
     """I = ISAT tanh(V / VK) + GOUT V for V >= 0: GOUT and ISAT from a line
     through the upper half of the sweep, VK from the first point's slope.
@@ -134,9 +137,14 @@ def fit_saturating(v, i, knee_fraction=0.5):
     gout, isat = np.polyfit(v[upper], i[upper], 1)
     k = 1 if v[1] > v[0] else 2
     g0 = (i[k] - i[0]) / (v[k] - v[0])
-    if not (isat > 0 and g0 > gout >= 0):
+    # A straight line leaves ISAT and G0 - GOUT at rounding level with either
+    # sign, so both must stand clear of it by SATURATING_TOL.
+    span = float(np.max(np.abs(i)))
+    if not (isat > SATURATING_TOL * span and g0 - gout > SATURATING_TOL * g0
+            and gout > -SATURATING_TOL * g0):
         raise ModelError(f"not a saturating curve (ISAT {isat:g} A, G0 {g0:g} S, GOUT {gout:g} S)")
-    return float(isat), float(isat / (g0 - gout)), float(gout)
+    gout = max(float(gout), 0.0)
+    return float(isat), float(isat / (g0 - gout)), gout
 
 
 def fit_clamp(v, i):

@@ -220,6 +220,20 @@ def test_saturating_fit():
         mm.fit_saturating(v, 0.05 * v)
 
 
+def test_saturating_fit_rejects_lines():
+    # rounding leaves ISAT near +-1e-17 A, with a sign that varies by slope
+    v = np.linspace(0, 2.8, 57)
+    for slope in (0.003, 0.01, 0.05, 0.07, 0.2):
+        with pytest.raises(mm.ModelError):
+            mm.fit_saturating(v, slope * v)
+        with pytest.raises(mm.ModelError):
+            mm.fit_saturating(v, slope * v + 1e-4 * slope)
+    isat, vk, gout = mm.fit_saturating(v, 0.022 * np.tanh(v / 0.2))
+    assert isat == pytest.approx(0.022, rel=1e-3)
+    assert gout == pytest.approx(0.0, abs=1e-5)
+    assert vk == pytest.approx(0.2, rel=0.1)
+
+
 def test_clamp_fit():
     v = np.arange(1.25, 1.33, 0.0025)
     i = np.clip(15.0 * (v - 1.28), 0, 0.095)
