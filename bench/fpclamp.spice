@@ -21,11 +21,14 @@ RL2 nl2 0 {1.2/il2}
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) v(xdut.rstn) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
++ v(xdut.vmax) v(xdut.xcore.xsp.sp_drain) v(xdut.xcore.xan.p4) v(xdut.xcore.xan.p3)
++ v(xdut.xcore.xan.p2) v(xdut.xcore.xan.p1) v(xdut.xcore.xan.p0)
 set stopat = 2.5e-06
 tran 0.1n $stopat 0 0.5n
 .endc
 .include $ROOT/bench/rx_save.inc
 .control
-wrdata rx.dat vdc1 vdc2 ac rstn isn hold4 hold3 hold2 hold1 hold0
+wrdata rx.dat vdc1 vdc2 ac rstn isn isp vmax hold4 hold3 hold2 hold1 hold0
++ plate4 plate3 plate2 plate1 plate0
 .endc
 .end

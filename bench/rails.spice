@@ -1,4 +1,8 @@
 ALNOR rails - rail means at the input level and loads of the row's cases
 .include $ROOT/bench/rx_common.inc
 .include $ROOT/bench/rx_run.inc
+.control
+wrdata rx.dat vdc1 vdc2 ac icoil il1 il2 rstn fpn isn isp vmax hold4 hold3 hold2 hold1 hold0
++ plate4 plate3 plate2 plate1 plate0
+.endc
 .end

@@ -3,7 +3,9 @@
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/alnor.spice
 .include $ROOT/ip/ctrl_io.spice
-Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1 vdc2 alnor
+Xdut ac vdc1 vdc2 0 vref tm1 tm0 test vdc1q vdc2q alnor
+Vquiet1 vdc1 vdc1q 0
+Vquiet2 vdc2 vdc2q 0
 Vref0 vr0 0 {vref}
 Rvref vr0 vref 1k
 Rtest test 0 100k

@@ -6,6 +6,8 @@
 set num_threads=1
 save v(vdc1) v(vdc2) v(ac) i(vic) i(vil1) i(vil2) v(xdut.rstn) v(xdut.fp_n) v(xdut.xcore.xsn.sns)
 + v(xdut.hold4) v(xdut.hold3) v(xdut.hold2) v(xdut.hold1) v(xdut.hold0)
++ v(xdut.vmax) v(xdut.xcore.xsp.sp_drain) v(xdut.xcore.xan.p4) v(xdut.xcore.xan.p3)
++ v(xdut.xcore.xan.p2) v(xdut.xcore.xan.p1) v(xdut.xcore.xan.p0)
 set stopat = 1.238e-06
 tran 0.1n $stopat 0 0.5n
 .endc
@@ -15,5 +17,4 @@ let icoil = i(vic)
 let il1 = i(vil1)
 let il2 = i(vil2)
 let fpn = v(xdut.fp_n)
-wrdata rx.dat vdc1 vdc2 ac icoil il1 il2 rstn fpn isn hold4 hold3 hold2 hold1 hold0
 .endc

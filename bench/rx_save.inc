@@ -4,6 +4,13 @@ let ac = v(ac)
 let vdc1 = v(vdc1)
 let vdc2 = v(vdc2)
 let isn = -v(xdut.xcore.xsn.sns)/0.01
+let isp = (v(xdut.xcore.xsp.sp_drain) - v(vdc1))/0.01
+let vmax = v(xdut.vmax)
+let plate4 = v(xdut.xcore.xan.p4)
+let plate3 = v(xdut.xcore.xan.p3)
+let plate2 = v(xdut.xcore.xan.p2)
+let plate1 = v(xdut.xcore.xan.p1)
+let plate0 = v(xdut.xcore.xan.p0)
 let hold4 = v(xdut.hold4)
 let hold3 = v(xdut.hold3)
 let hold2 = v(xdut.hold2)

@@ -18,7 +18,14 @@ Vectors (the decks name them with `let` before wrdata):
   icoil             coil current into the receiver at AC, A
   il1 il2           load currents of VDC1 and VDC2, A
   rstn              controller reset (the logic runs while it is high)
-  vmax vmin         the selectors' outputs (stress bench)
+  isn               SN's current from GND into AC, A
+  isp               SP's current from AC into VDC1, A
+  hold4 .. hold0    the hold code's buffered bits
+  plate4 .. plate0  the hold's plates (plate k is selected while bit k is high)
+  vmax vmin         the selectors' outputs
+  iclamp ishunt     tank clamp and tank shunt, from AC into VDC2, A (pce bench)
+  iclamp2           VDC2 clamp, from VDC2 to GND, A (pce bench)
+  iquiet1 iquiet2   currents into the quiet supply taps vdc1q and vdc2q, A (pce bench)
   test ramp         thresholds bench: TEST pin and the ramped rail
   iq1 iq2           iq bench: currents from the two rail supplies
 """
@@ -212,6 +219,34 @@ def sn_conductions(t, isn, t0, t1, on=2e-3, gap=3e-9):
     return out
 
 
+def sp_charges(t, isp, a, b):
+    """SP's forward (AC into VDC1) and reverse charge per carrier period, in
+    coulombs, over the whole periods from a up to b."""
+    n = int(math.floor((b - a) / T0 + 1e-9))
+    if n < 1:
+        raise MeasureError("no whole period in the window")
+    end = a + n * T0
+    forward = integral(t, np.clip(isp, 0.0, None), a, end) / n
+    reverse = integral(t, np.clip(-isp, 0.0, None), a, end) / n
+    if not forward > 0:
+        raise MeasureError("SP did not conduct inside the window")
+    return forward, reverse
+
+
+def selected_plate_max(t, plates, bits, supply, a, b):
+    """Highest voltage of any hold plate over [a, b] while its bit, judged
+    against half the bits' supply, selects it."""
+    sel = (t >= a) & (t <= b)
+    top = -math.inf
+    for plate, bit in zip(plates, bits):
+        on = sel & (bit > 0.5 * supply)
+        if on.any():
+            top = max(top, float(np.max(plate[on])))
+    if top == -math.inf:
+        raise MeasureError("no hold plate was selected inside the window")
+    return top
+
+
 def steady_codes(t, code, t0, t1, hold_for=1e-9):
     """The codes that stand for at least hold_for inside [t0, t1]; the short
     states that the five bits pass through while they change are dropped."""
@@ -251,20 +286,27 @@ def mean_move_mv(t, y, t_step):
 # ---------------------------------------------------------------- benches
 def activity(data, a, b):
     """What every whole-receiver bench prints over [a, b]: SN's forward and
-    reverse charge per conduction, the hold code's range, AC's minimum and
+    reverse charge per conduction, SP's per period, VMAX's lowest margin over
+    VDC1, the highest selected plate, the hold code's range, AC's minimum and
     VDC2's band."""
     t = need(data, "time")
     sel = (t >= a) & (t <= b)
-    v2 = need(data, "vdc2")
+    v1, v2 = need(data, "vdc1"), need(data, "vdc2")
     cond = sn_conductions(t, need(data, "isn"), a, b)
     qf = np.array([c[0] for c in cond])
     qr = np.array([c[1] for c in cond])
-    code = code_from_bits([need(data, f"hold{k}") for k in (4, 3, 2, 1, 0)], v2)
-    code = steady_codes(t, code, a, b)
+    sp_forward, sp_reverse = sp_charges(t, need(data, "isp"), a, b)
+    bits = [need(data, f"hold{k}") for k in (4, 3, 2, 1, 0)]
+    plates = [need(data, f"plate{k}") for k in (4, 3, 2, 1, 0)]
+    code = steady_codes(t, code_from_bits(bits, v2), a, b)
     return {
         "sn_qf_nc": 1e9 * float(qf.mean()),
         "sn_qr_nc": 1e9 * float(qr.mean()),
         "sn_qr_max_nc": 1e9 * float(qr.max()),
+        "sp_qf_nc": 1e9 * sp_forward,
+        "sp_qr_nc": 1e9 * sp_reverse,
+        "vmax_vdc1_min_v": float(np.min((need(data, "vmax") - v1)[sel])),
+        "plate_max_v": selected_plate_max(t, plates, bits, v2, a, b),
         "code_min": float(code.min()),
         "code_max": float(code.max()),
         "ac_min_v": float(np.min(need(data, "ac")[sel])),
@@ -324,6 +366,33 @@ def _rx_common(data, t0, n):
 
 def bench_function(data):
     return _rx_common(data, RX_FROM, RX_PERIODS)
+
+
+def losses(data, a, b):
+    """Mean power lost in SP, SN, the clamps and shunts and the quiet supply
+    taps over [a, b], W."""
+    t = need(data, "time")
+    ac, v1, v2 = need(data, "ac"), need(data, "vdc1"), need(data, "vdc2")
+    clamps = ((ac - v2) * (need(data, "iclamp") + need(data, "ishunt"))
+              + v2 * need(data, "iclamp2"))
+    quiet = v1 * need(data, "iquiet1") + v2 * need(data, "iquiet2")
+    return {
+        "sp": mean(t, (ac - v1) * need(data, "isp"), a, b),
+        "sn": mean(t, -ac * need(data, "isn"), a, b),
+        "clamps": mean(t, clamps, a, b),
+        "quiet": mean(t, quiet, a, b),
+    }
+
+
+def bench_pce(data):
+    """The steady-state figures and where the input power goes: the rest is
+    what the named losses and the output leave of the input."""
+    figs = _rx_common(data, RX_FROM, RX_PERIODS)
+    parts = losses(data, *periods(RX_FROM, RX_PERIODS))
+    for name, watts in parts.items():
+        figs[f"loss_{name}_mw"] = 1e3 * watts
+    figs["loss_rest_mw"] = figs["pin_mw"] - figs["pout_mw"] - 1e3 * sum(parts.values())
+    return figs
 
 
 def bench_recovery(data):
@@ -486,7 +555,7 @@ def bench_stress(data):
 
 FIGURE_BENCHES = {
     "function": bench_function,
-    "pce": bench_function,
+    "pce": bench_pce,
     "rails": bench_function,
     "recovery": bench_recovery,
     "xreg": bench_xreg,

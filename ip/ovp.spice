@@ -34,7 +34,8 @@ XMDIO gsh gsh gnd gnd sg13_hv_nmos w=6u l=0.45u
 XRBL gsh gnd gnd rhigh w=1u l=1411u
 
 * VDC2 shunt
-XMSH vdc2 gsh gnd gnd sg13_hv_nmos w=1200u l=0.45u ng=120
+XMSH shunt_drain gsh gnd gnd sg13_hv_nmos w=1200u l=0.45u ng=120
+RSH shunt_drain vdc2 0.01                                   ; estimated drain-strap resistance
 
 * AC clamp: VDC1 comparator
 * divider 2.44 / 0.552 / 0.011 Mohm, trip 3.25 V with RSA shorted, release 3.20 V
@@ -86,5 +87,6 @@ XMGD gtk gpb vmin gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XRGT gtk vmin gnd rhigh w=1u l=1411u
 
 * tank shunt
-XMTK ac gtk vdc2 gnd sg13_hv_nmos w=200u l=0.45u ng=20
+XMTK ac gtk tank_source gnd sg13_hv_nmos w=200u l=0.45u ng=20
+RTK tank_source vdc2 0.01                                   ; estimated source-strap resistance
 .ends ovp

@@ -5,7 +5,8 @@
 * SP is on with its gate at GND rather than VDC2: at |Vgs| 1.8 V the PMOS
 * needs 1.9 times the width for the same resistance, and a driver to a
 * 1.2 V source would be slower.
-XMsp vdc1 g ac vmax sg13_hv_pmos w=1600u l=0.45u ng=160      ; 3.6 ohm tt, 4.3 ohm slow_cold
+XMsp sp_drain g ac vmax sg13_hv_pmos w=1600u l=0.45u ng=160  ; 3.6 ohm tt, 4.3 ohm slow_cold
+Rstrap sp_drain vdc1 0.01                                   ; estimated drain-strap resistance
 XMpu g pu_b vmax vmax sg13_hv_pmos w=120u l=0.45u ng=12      ; ~45 ohm into ~4.5 pF
 XMpd g pd gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8            ; ~19 ohm
 
@@ -36,7 +37,8 @@ XMcun pu_b y gnd gnd sg13_hv_nmos w=4u l=0.45u
 * It sinks 46 mA at AC 3.55 V with its gate at VDC1 (slow_cold). In a VIN
 * 3.0 stress run at fast_hot the coil still carried about 45 mA when the
 * clamp came on, and 300 um let AC rise 45 mV further.
-XMcl ac gc vdc2 gnd sg13_hv_nmos w=400u l=0.45u ng=40
+XMcl ac gc clamp_source gnd sg13_hv_nmos w=400u l=0.45u ng=40
+Rclamp clamp_source vdc2 0.01                               ; estimated source-strap resistance
 
 * clamp driver, off while fp_n is low
 XMk1p xc in_c vdc1 vdc1 sg13_hv_pmos w=4u l=0.45u

@@ -49,9 +49,27 @@ def sn_pulses(t, qf=0.6e-9, qr=0.25e-9, start=0.45, width=0.25):
 
 
 def hold_bits(t, code, supply=1.2):
-    """Five buffered bits (hold4 .. hold0) of a code that may vary in time."""
+    """Five buffered bits (hold4 .. hold0) of a code that may vary in time,
+    and their plates: plate k at 0.1 (k + 1) V while selected, 2.5 V while not."""
     code = np.broadcast_to(np.asarray(code), t.shape)
-    return {f"hold{k}": np.where((code >> k) & 1, supply, 0.0) for k in range(5)}
+    out = {}
+    for k in range(5):
+        on = (code >> k) & 1
+        out[f"hold{k}"] = np.where(on, supply, 0.0)
+        out[f"plate{k}"] = np.where(on, 0.1 * (k + 1), 2.5)
+    return out
+
+
+def sp_pulses(t, qf=0.3e-9, qr=0.1e-9, start=0.0, width=0.2):
+    """SP's current: a forward half-sine then a reverse one each period, with
+    set charges, clear of SN's."""
+    return sn_pulses(t, qf=qf, qr=qr, start=start, width=width)
+
+
+def sp_and_vmax(t, vdc1, margin=-0.2):
+    """SP's pulses and a VMAX that dips margin below VDC1 once a period."""
+    dip = np.where(np.sin(W * t) > 0.99, margin, 0.05)
+    return {"isp": sp_pulses(t), "vmax": vdc1 + dip}
 
 
 def receiver_case(v1=3.0, v2=1.2, r1=1500.0, r2=480.0, amp=1.8, icoil_amp=0.02,
@@ -72,6 +90,25 @@ def receiver_case(v1=3.0, v2=1.2, r1=1500.0, r2=480.0, amp=1.8, icoil_amp=0.02,
         "isn": sn_pulses(t), "fpn": vdc1.copy(),
     }
     case.update(hold_bits(t, code))
+    case.update(sp_and_vmax(t, vdc1))
+    return case
+
+
+def pce_case(sp=(1e-3, 4e-3), sn=(0.0, -3e-3), clamp=(0.2e-3, 0.5e-3), clamp2=0.25e-3,
+             quiet=(100e-6, 200e-6)):
+    """A steady receiver case for the loss figures: SP, SN, the tank clamp and
+    the tank shunt each carry DC plus a sine in phase with the tank, given as
+    (DC, peak) in A; clamp2 (the VDC2 clamp) and the quiet taps carry DC."""
+    case = receiver_case()
+    t = case["time"]
+    s = np.sin(W * t)
+    case["isp"] = sp[0] + sp[1] * s
+    case["isn"] = sn[0] + sn[1] * s
+    case["iclamp"] = clamp[0] + clamp[1] * s
+    case["ishunt"] = clamp[0] + clamp[1] * s
+    case["iclamp2"] = np.full_like(t, clamp2)
+    case["iquiet1"] = np.full_like(t, quiet[0])
+    case["iquiet2"] = np.full_like(t, quiet[1])
     return case
 
 
@@ -150,6 +187,116 @@ def test_sn_charges_forward_and_reverse_not_swapped():
         rx.sn_conductions(t, np.zeros_like(t), 0.0, 1e-6)
 
 
+def test_sp_charges_per_period_not_swapped():
+    t = grid(2e-6)
+    a = 0.13e-6
+    for qf, qr in ((0.3e-9, 0.05e-9), (0.05e-9, 0.3e-9)):
+        forward, reverse = rx.sp_charges(t, sp_pulses(t, qf=qf, qr=qr), a, a + 12.6 * T0)
+        assert forward == pytest.approx(qf, rel=0.01)
+        assert reverse == pytest.approx(qr, rel=0.01)
+
+
+def test_sp_charges_count_a_second_firing_in_the_period():
+    t = grid(2e-6)
+    isp = sp_pulses(t, qf=0.2e-9, qr=0.0) + sp_pulses(t, qf=0.1e-9, qr=0.12e-9, start=0.5)
+    forward, reverse = rx.sp_charges(t, isp, 0.1e-6, 1.9e-6)
+    assert forward == pytest.approx(0.3e-9, rel=0.01)
+    assert reverse == pytest.approx(0.12e-9, rel=0.01)
+    with pytest.raises(rx.MeasureError):
+        rx.sp_charges(t, np.zeros_like(t), 0.1e-6, 1.9e-6)
+    with pytest.raises(rx.MeasureError):
+        rx.sp_charges(t, isp, 0.1e-6, 0.1e-6 + 0.9 * T0)
+
+
+def test_selected_plate_max_picks_the_higher_selected_plate_either_way():
+    t = np.linspace(0, 100e-9, 101)
+    on, off = np.full_like(t, 1.2), np.zeros_like(t)
+    high, low, idle = np.full_like(t, 1.7), np.full_like(t, 0.4), np.full_like(t, 2.9)
+    assert rx.selected_plate_max(t, [high, low], [on, on], 1.2, 0, 100e-9) == pytest.approx(1.7)
+    assert rx.selected_plate_max(t, [low, high], [on, on], 1.2, 0, 100e-9) == pytest.approx(1.7)
+    assert rx.selected_plate_max(t, [idle, low], [off, on], 1.2, 0, 100e-9) == pytest.approx(0.4)
+    assert rx.selected_plate_max(t, [low, idle], [on, off], 1.2, 0, 100e-9) == pytest.approx(0.4)
+    half = np.full_like(t, 0.5)                          # below half of its 1.2 V supply
+    assert rx.selected_plate_max(t, [idle, low], [half, on], 1.2, 0, 100e-9) == pytest.approx(0.4)
+    # the plate is high only where its bit is off, and outside the window
+    bit = np.where(t < 50e-9, 1.2, 0.0)
+    plate = np.where(t < 50e-9, 0.3, 2.0)
+    plate[5] = 2.2
+    assert rx.selected_plate_max(t, [plate], [bit], 1.2, 10e-9, 100e-9) == pytest.approx(0.3)
+    with pytest.raises(rx.MeasureError):
+        rx.selected_plate_max(t, [idle, idle], [off, off], 1.2, 0, 100e-9)
+
+
+def test_function_prints_sp_charges_vmax_margin_and_selected_plates():
+    case = receiver_case()
+    figs = rx.bench_function(case)
+    assert figs["sp_qf_nc"] == pytest.approx(0.3, rel=0.01)
+    assert figs["sp_qr_nc"] == pytest.approx(0.1, rel=0.01)
+    assert figs["vmax_vdc1_min_v"] == pytest.approx(-0.2, abs=1e-9)
+    assert figs["plate_max_v"] == pytest.approx(0.5, abs=1e-9)      # codes 17 and 21 hold bit 4
+    case.update(hold_bits(case["time"], 6))
+    case["vmax"] = case["vdc1"] + 0.07
+    figs = rx.bench_function(case)
+    assert figs["plate_max_v"] == pytest.approx(0.3, abs=1e-9)
+    assert figs["vmax_vdc1_min_v"] == pytest.approx(0.07, abs=1e-9)
+
+
+def test_pce_loss_breakdown_known_answers():
+    figs = rx.bench_pce(pce_case())
+    # (AC - VDC1) = -1.8 + 1.775 sin, AC = 1.2 + 1.825 sin, the tank 1.8 sin
+    assert figs["loss_sp_mw"] == pytest.approx(-1.8 * 1.0 + 0.5 * 1.775 * 4.0, rel=3e-3)
+    assert figs["loss_sn_mw"] == pytest.approx(0.5 * 1.825 * 3.0, rel=3e-3)
+    assert figs["loss_clamps_mw"] == pytest.approx(2 * 0.5 * 1.8 * 0.5 + 1.2 * 0.25, rel=3e-3)
+    assert figs["loss_quiet_mw"] == pytest.approx(3.0 * 0.1 + 1.2 * 0.2, rel=3e-3)
+    named = sum(figs[f"loss_{k}_mw"] for k in ("sp", "sn", "clamps", "quiet", "rest"))
+    assert named + figs["pout_mw"] == pytest.approx(figs["pin_mw"], rel=1e-9)
+    assert figs["pin_mw"] == pytest.approx(18.0, rel=2e-3)
+    p_out = 1e3 * ((3.0 ** 2 + 0.05 ** 2 / 2) / 1500 + (1.2 ** 2 + 0.025 ** 2 / 2) / 480)
+    assert figs["loss_rest_mw"] == pytest.approx(
+        18.0 - p_out - (1.75 + 2.7375 + 1.2 + 0.54), abs=0.05)
+
+
+def test_pce_losses_follow_each_current_alone():
+    zero = (0.0, 0.0)
+    figs = rx.bench_pce(pce_case(clamp=zero, clamp2=0.0, quiet=(0.0, 1e-3)))
+    assert figs["loss_quiet_mw"] == pytest.approx(1.2, rel=1e-3)       # VDC2's tap, not VDC1's
+    assert figs["loss_clamps_mw"] == pytest.approx(0.0, abs=1e-9)
+    figs = rx.bench_pce(pce_case(clamp=zero, clamp2=-1e-3, quiet=(0.0, 0.0)))
+    assert figs["loss_clamps_mw"] == pytest.approx(-1.2, rel=1e-3)
+    assert figs["loss_quiet_mw"] == pytest.approx(0.0, abs=1e-9)
+    # a DC step in SP's current (AC into VDC1) against -1.8 V, in SN's
+    # (GND into AC) against -1.2 V
+    base = rx.bench_pce(pce_case(sp=(0.0, 2e-3), sn=(0.5e-3, -3e-3)))
+    step = rx.bench_pce(pce_case(sp=(-1e-3, 2e-3), sn=(-0.5e-3, -3e-3)))
+    assert step["loss_sp_mw"] - base["loss_sp_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert step["loss_sn_mw"] - base["loss_sn_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_pce_needs_every_loss_vector(tmp_path):
+    for name in ("isp", "iclamp", "ishunt", "iclamp2", "iquiet1", "iquiet2"):
+        case = pce_case()
+        del case[name]
+        with pytest.raises(rx.MeasureError):
+            rx.bench_pce(case)
+    case = pce_case()
+    del case["iquiet2"]
+    path = tmp_path / "rx.dat"
+    write(path, case)
+    assert rx.main(["rxmeas.py", "pce", str(path)]) == 1
+    assert rx.main(["rxmeas.py", "function", str(path)]) == 0
+
+
+def test_pce_prints_the_breakdown(tmp_path, capsys):
+    path = tmp_path / "rx.dat"
+    write(path, pce_case())
+    assert rx.main(["rxmeas.py", "pce", str(path)]) == 0
+    printed = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    for name in ("pin_mw", "loss_sp_mw", "loss_sn_mw", "loss_clamps_mw", "loss_quiet_mw",
+                 "loss_rest_mw", "sp_qf_nc", "sp_qr_nc", "vmax_vdc1_min_v", "plate_max_v"):
+        assert name in printed
+    assert float(printed["loss_quiet_mw"]) == pytest.approx(0.54, rel=1e-3)
+
+
 def test_code_from_bits_msb_first():
     t = np.linspace(0, 1, 8)
     bits = hold_bits(t, np.array([0, 1, 2, 4, 8, 16, 19, 31]))
@@ -186,7 +333,7 @@ def test_function_refuses_forced_passive_in_the_window():
 
 
 def test_function_needs_sn_current_and_code():
-    for name in ("isn", "hold3", "fpn"):
+    for name in ("isn", "hold3", "fpn", "isp", "vmax", "plate2"):
         case = receiver_case()
         del case[name]
         with pytest.raises(rx.MeasureError):
@@ -208,6 +355,7 @@ def test_settle_time_of_a_step_and_of_a_late_rail():
     late = np.where(t < 4.0e-6, 1.0, 1.2)
     extra = {"ac": 1.2 + 1.8 * np.sin(W * t), "isn": sn_pulses(t)}
     extra.update(hold_bits(t, 20))
+    extra.update(sp_and_vmax(t, 3.0))
     data = {"time": t, "vdc1": rail, "vdc2": late, **extra}
     figs = rx.bench_recovery(data)
     assert figs["t_reg_us"] == pytest.approx(figs["t2_us"])
@@ -239,6 +387,7 @@ def xreg_case(d1=-0.030, d2=0.010):
     data = {"time": t, "vdc1": v1, "vdc2": v2, "ac": v2 + 1.8 * np.sin(W * t),
             "isn": sn_pulses(t)}
     data.update(hold_bits(t, 20))
+    data.update(sp_and_vmax(t, v1))
     return data
 
 
@@ -368,9 +517,10 @@ def test_stress_bound_and_resets():
     vmax = np.maximum(ac, v1)
     vmin = np.minimum(ac, 0)
     rstn = np.where((t > 3e-6) & (t < 3.4e-6), 0.0, 1.2)    # one reset inside TM = 01
-    data = {"time": t, "ac": ac, "vdc1": v1, "vdc2": v2, "vmax": vmax, "vmin": vmin, "rstn": rstn,
-            "isn": sn_pulses(t)}
+    data = {"time": t, "ac": ac, "vdc1": v1, "vdc2": v2, "vmin": vmin, "rstn": rstn,
+            "isn": sn_pulses(t), "isp": sp_pulses(t)}
     data.update(hold_bits(t, 31))
+    data["vmax"] = vmax
     figs = rx.bench_stress(data)
     assert figs["vdev_max_v"] == pytest.approx(3.1 + 0.8, abs=0.01)
     assert figs["vdc2_max_v"] == pytest.approx(1.25, abs=1e-6)
@@ -430,6 +580,7 @@ def test_fpclamp_peaks_after_the_start_only():
     v1 = np.full_like(t, 3.1)
     data = {"time": t, "vdc1": v1, "vdc2": v2, "ac": v2 + 1.8 * np.sin(W * t), "isn": sn_pulses(t)}
     data.update(hold_bits(t, 20))
+    data.update(sp_and_vmax(t, v1))
     figs = rx.bench_fpclamp(data)
     assert figs["vdc2_max_v"] == pytest.approx(1.28, abs=1e-3)
     assert figs["vdc1_max_v"] == pytest.approx(3.1, abs=1e-9)
@@ -443,7 +594,7 @@ def test_a_run_that_stopped_early_is_refused(tmp_path):
     ac = 1.2 + 2.0 * np.sin(W * t)
     data = {"time": t, "ac": ac, "vdc1": np.full_like(t, 3.0), "vdc2": np.full_like(t, 1.2),
             "vmax": np.maximum(ac, 3.0), "vmin": np.minimum(ac, 0), "rstn": np.full_like(t, 1.2),
-            "isn": sn_pulses(t)}
+            "isn": sn_pulses(t), "isp": sp_pulses(t)}
     data.update(hold_bits(t, 20))
     whole = tmp_path / "whole.dat"
     write(whole, data)
