@@ -80,9 +80,9 @@ Fclf rail 0 Vcl2f 1
 * bias block below feeds the three ib pins.
 Vacp acp 0 0
 Vmxp vmxp 0 3.0
-Xapr acp vdc1 vmxp vdc2s 0 vdc2s ibr apr_p apr_c acmp_p
-Xapf acp vdc1 vmxp vdc2s 0 vdc2s ibf apf_p apf_c acmp_p
-Xapn acp vdc1 vmxp vdc2s 0 vdc2s ibn apn_p apn_c acmp_p
+Xapr acp vdc1 vmxp vdc2s 0 vdc2s ibr apr_p apr_c apr_a acmp_p
+Xapf acp vdc1 vmxp vdc2s 0 vdc2s ibf apf_p apf_c apf_a acmp_p
+Xapn acp vdc1 vmxp vdc2s 0 vdc2s ibn apn_p apn_c apn_a acmp_p
 Eapwf eapwf 0 xapr.w 0 1
 Vapinj xapf.w eapwf dc 0 ac 1
 Eapwn xapn.w 0 xapr.w 0 1

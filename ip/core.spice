@@ -2,8 +2,8 @@
 .subckt core ac vdc1 vdc2 gnd vmax vmin en_p hold4 hold3 hold2 hold1 hold0 fp_n ib_ap ib_an
 
 * switches and comparators
-Xap ac vdc1 vmax vdc2 gnd en_p ib_ap in_p in_c acmp_p
-Xsp ac vdc1 vmax vdc2 gnd in_p fp_n in_c sw_p
+Xap ac vdc1 vmax vdc2 gnd en_p ib_ap in_p in_c arm_p acmp_p
+Xsp ac vdc1 vmax vdc2 gnd in_p fp_n in_c arm_p sw_p
 Xan ac gnd vmin vdc1 vdc2 hold4 hold3 hold2 hold1 hold0 ib_an in_n acmp_n
 Xsn ac gnd vmin vdc1 vdc2 in_n fp_n sw_n
 

@@ -1,13 +1,25 @@
 * sw_p: SP, the tank clamp and their drivers
-.subckt sw_p ac vdc1 vmax vdc2 gnd in_p fp_n in_c
+.subckt sw_p ac vdc1 vmax vdc2 gnd in_p fp_n in_c arm_p
 
 * power device
 * SP is on with its gate at GND rather than VDC2: at |Vgs| 1.8 V the PMOS
 * needs 1.9 times the width for the same resistance, and a driver to a
 * 1.2 V source would be slower.
 XMsp vdc1 g ac vmax sg13_hv_pmos w=1600u l=0.45u ng=160      ; 3.6 ohm tt, 4.3 ohm slow_cold
-XMpu g pu_b vmax vmax sg13_hv_pmos w=120u l=0.45u ng=12      ; ~45 ohm into ~4.5 pF
+XMpu g pu_b vmax vmax sg13_hv_pmos w=40u l=0.45u ng=4        ; holds the off-gate at VMAX
 XMpd g pd gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8            ; ~19 ohm
+
+* off-gate and VMAX from VDC1 after turn-off
+* From SP's turn-off to the rearm AC is near VDC1, so SP's gate can be
+* charged from VDC1, and VMAX is tied to it. Taken from VMAX's own capacitor
+* the gate charge pulled VMAX 0.2 to 0.3 V below VDC1 and forward biased
+* SP's drain junction.
+XMpv g pv vdc1 vmax sg13_hv_pmos w=160u l=0.45u ng=16         ; ~35 ohm into ~4.5 pF
+XMrf vmax pv vdc1 vmax sg13_hv_pmos w=40u l=0.45u ng=4
+XMb1p arm_b arm_p vmax vmax sg13_hv_pmos w=4u l=0.45u
+XMb1n arm_b arm_p gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMb2p pv arm_b vmax vmax sg13_hv_pmos w=8u l=0.45u
+XMb2n pv arm_b gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2
 
 * passive gate to VDC1
 XMpf g fp_n vdc1 vmax sg13_hv_pmos w=10u l=0.45u ng=2

@@ -45,15 +45,15 @@ Vpa pa 0 pwl(0 2.9 400n 3.3 800n 2.9 900n 3.2 1300n 3.6 1700n 3.2 1800n 1.2
 + 2100n 1.2 2113.6n 3.65 2128.6n 3.35 2135n 1.2 2200n 1.2)
 Ven en_p 0 pwl(0 1.2 850n 1.2 851n 0 1850n 0 1851n 1.2 2090n 1.2 2091n 0)
 Xpmax pa p1 pmax vmax_sel
-Xap pa p1 pmax p2 0 en_p ib_ap out_p out_c acmp_p
-Xsp p1 p1 pmax p1 0 out_p p1 out_c sw_p
+Xap pa p1 pmax p2 0 en_p ib_ap out_p out_c arm_p acmp_p
+Xsp p1 p1 pmax p1 0 out_p p1 out_c arm_p sw_p
 
 * the coil's EMF, as the receiver decks set it from VIN
 .include @ROOT@/bench/link.spice
 Xlink lk 0 link vin={vdd} cref={alnor_cref}
 Rlk lk 0 1e9
 
-.ic v(pmax)=3.0 v(nmin)=0
+.ic v(pmax)=3.0 v(nmin)=0 v(xap.firedb)=3.0
 .options method=gear rshunt=1e10
 .tran 0.05n 2200n 0 1n
 

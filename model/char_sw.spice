@@ -17,10 +17,10 @@ Bmsn2 msn2 0 V = min(v(asn2), 0)
 
 * SP on, gate at GND, VDC1 3.0 V and 2.0 V
 Vsp1 asp1 0 3.0
-Xsp1 asp1 r1 mxp1 r2 0 r1 r1 0 sw_p
+Xsp1 asp1 r1 mxp1 r2 0 r1 r1 0 mxp1 sw_p
 Bmxp1 mxp1 0 V = max(v(asp1), v(r1))
 Vsp2 asp2 0 2.0
-Xsp2 asp2 r1b mxp2 r2 0 r1b r1b 0 sw_p
+Xsp2 asp2 r1b mxp2 r2 0 r1b r1b 0 mxp2 sw_p
 Bmxp2 mxp2 0 V = max(v(asp2), v(r1b))
 
 * passive doubling: SN and SP as diodes, VDC1 at 2.0 V
@@ -28,7 +28,7 @@ Vpn apn 0 0
 Xpn apn 0 mpn r1b r2 0 0 sw_n
 Bmpn mpn 0 V = min(v(apn), 0)
 Vpp app 0 2.0
-Xpp app r1b mpp r2 0 0 0 0 sw_p
+Xpp app r1b mpp r2 0 0 0 0 mpp sw_p
 Bmpp mpp 0 V = max(v(app), v(r1b))
 
 * SN off in normal running: its junction below ground
@@ -38,7 +38,7 @@ Bmjn mjn 0 V = min(v(ajn), 0)
 
 * tank clamp on, SP off
 Vcl acl 0 1.2
-Xcl acl r1 mcl r2 0 0 r1 r1 sw_p
+Xcl acl r1 mcl r2 0 0 r1 r1 mcl sw_p
 Bmcl mcl 0 V = max(v(acl), v(r1))
 
 * capacitances at the carrier, C_RX and CL1 as ip/alnor.spice places them
