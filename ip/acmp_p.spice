@@ -10,11 +10,11 @@ XMpb pb pb vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
 * reference branch
 * MP2 is diode-connected through the resistor string, so u and t sit I0 R
 * above its gate. MP1n on u trips at AC = VDC1 + I0 Rn, an offset that lets
-* SP turn off before its current reverses (static VDC1 + 0.115 V at tt).
+* SP turn off before its current reverses (static VDC1 + 0.12 V at tt).
 * MP1c on t trips at AC = VDC1 + I0 (Rn + Rc) for the clamp.
 XMP2 t w vdc1 vdc1 sg13_hv_pmos w=16u l=0.45u ng=2          ; moderate inversion at I0
-XRc t u gnd rhigh w=0.5u l=8u                                 ; ~27 kohm: clamp trip VDC1 + 0.43 V at tt
-XRn u w gnd rhigh w=0.5u l=4.5u                               ; ~15 kohm
+XRc t u gnd rhigh w=0.5u l=9.5u                                 ; ~32 kohm: clamp trip VDC1 + 0.43 V at tt
+XRn u w gnd rhigh w=0.5u l=3u                                 ; ~10 kohm
 XCu u vdc1 cap_cmim w=12u l=12u                               ; holds u against AC's coupling
 XCt t vdc1 cap_cmim w=12u l=12u
 
