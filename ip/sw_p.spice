@@ -12,7 +12,7 @@ XMpd g pd gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8            ; ~19 ohm
 * off-gate and VMAX from VDC1 after turn-off
 * From SP's turn-off to the rearm AC is near VDC1, so SP's gate can be
 * charged from VDC1, and VMAX is tied to it. Taken from VMAX's own capacitor
-* the gate charge pulled VMAX 0.2 to 0.3 V below VDC1 and forward biased
+* the gate charge pulled VMAX 0.2 to 0.6 V below VDC1 and forward biased
 * SP's drain junction.
 XMpv g pv vdc1 vmax sg13_hv_pmos w=160u l=0.45u ng=16         ; ~35 ohm into ~4.5 pF
 XMrf vmax pv vdc1 vmax sg13_hv_pmos w=40u l=0.45u ng=4
