@@ -64,9 +64,9 @@ XMc1n out_c oc gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 * comparator releases, arm_p falls and holds o4 high, so SP cannot fire
 * again in the same half.
 XMfs firedb out_p gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMfr firedb ac vdc1 vdc1 sg13_hv_pmos w=1u l=0.45u
+XMfr firedb ac vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
 XMfkp firedb fired vdc1 vdc1 sg13_hv_pmos w=0.5u l=2u         ; weak keeper
-XMfkn firedb fired gnd gnd sg13_hv_nmos w=0.5u l=2u
+XMfkn firedb fired gnd gnd sg13_hv_nmos w=0.5u l=8u         ; rearm wins at AC = VDC2, slow_cold
 XMfp fired firedb vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
 XMfn fired firedb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 
