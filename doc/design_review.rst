@@ -1,7 +1,7 @@
 ALNOR design review table
 =========================
 
-One row for each finding of the design review (R1 to R31) and each case of
+One row for each finding of the design review (R1 to R40) and each case of
 the second review (C1 to C4): the failing case, its severity, what the design
 does about it, and the test or run that shows it. "Sign-off run" is the
 clean-clone run of ``.ci/run`` that the README's results come from; every
@@ -235,6 +235,80 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
        drift by more than 0.75 % of the target between its halves.
      - ``tests/test_rxmeas.py`` (drift refusal); ``tests/test_preset_cal.py``;
        the preset's own tests in ``rtl/tb``; function, pce, rails and xreg.
+   * - R32
+     - At fast_hot SP fires twice a positive half and conducts back from VDC1.
+     - high
+     - MP1n's n-well on AC; acmp_p holds a fired latch, set by SP's turn-on
+       and cleared while AC is a threshold below VDC1, and an arm gate that
+       blocks a second firing; from SP's turn-off to the rearm sw_p charges
+       SP's gate from VDC1 and ties VMAX to VDC1. pce at fast_hot (nominal
+       sample, hand copy with SP's current probed, 2026-12-21): SP's reverse
+       charge 0.124 to 0.0001 nC a period, its loss 2.03 to 0.55 mW, lowest
+       VMAX - VDC1 -0.564 to -0.059 V. PCE at tt fell from 73.9 to 72.4 %
+       (SP turns on later without the well's forward bias).
+     - Every whole-receiver bench prints sp_qf_nc, sp_qr_nc and
+       vmax_vdc1_min_v; pce at every corner.
+   * - R33
+     - At VIN 2.4 the loss is in the switches, and nothing sheds the surplus.
+     - high
+     - pce prints pin_mw and the losses of SP, SN, the clamps and shunts,
+       the quiet supplies and the rest. With SP repaired, fast_hot has power
+       to spare and VDC1's window skips half the positive halves; the C_RX
+       bank that sheds it belongs to the corner actuators.
+     - pce at every corner (pending, with the breakdown in its reason).
+   * - R34
+     - acmp_n's selected plates lift by 2 V at SN's turn-on; runs stop there.
+     - high
+     - Hold bits level-shifted to VDC1 (an inverter on VDC2 and a
+       cross-coupled pair on VDC1, no static current), selected plates held
+       by VDC1-gated switches, unselected plates tied to the ramp through a
+       transmission gate, the arm latch replaced by the arming delay, stack
+       nodes clamped. blk_hold (hand runs, 2026-12-21): highest selected
+       plate 2.05 to 2.22 V before, 0.36 to 0.39 V after; a code change from
+       2 ns before to 2 ns after the request takes the new code at every
+       corner. Rails at tt over four seeds: 5 stops in 64 runs against 10.
+     - blk_hold at three corners with the code changed around the request;
+       every whole-receiver bench prints plate_max_v; the stop column of the
+       README's CI time table.
+   * - R35
+     - After release, acquisition drives the hold code to 0.
+     - high
+     - Not fixed yet: the freeze after release (until a rail reaches its
+       window or about 16 periods pass) belongs to the corner actuators.
+     - recovery and stress print the code's range; vdc2_max and
+       vdc2_max_fp (pending).
+   * - R36
+     - AC peaks within 30 mV of 3.6 V with the tank clamp idle.
+     - high
+     - Not fixed yet: the clamp's trip from a fixed level belongs to the
+       corner actuators.
+     - device_voltage (stress, pending); every whole-receiver bench prints
+       ac_peak_v.
+   * - R37
+     - The sign-off needs about 310 CPU-minutes once every run finishes.
+     - high
+     - The stops were traced to NaNs from Newton iterates that fling
+       leakage-defined nodes to kilovolts (doc/notes.md 6); acmp_n and
+       acmp_p lost those nodes. The cost per microsecond is in the README's
+       CI time table.
+     - The CI time table's stop column; the sign-off run named in the README.
+   * - R38
+     - A bank switch without gate drive at start-up leaves the tank off tune.
+     - high
+     - No bank yet (C_RX is fixed at 450 pF); belongs to the corner
+       actuators.
+     - recovery at every corner (pending).
+   * - R39
+     - The bank's loop cannot tell which side of tune it is on.
+     - medium
+     - No bank yet; belongs to the corner actuators.
+     - pce at fast_hot (pending).
+   * - R40
+     - A hold code frozen until VDC2's window can stay frozen for good.
+     - high
+     - No freeze built yet; the rule (either rail's window or 16 periods)
+       comes with R35.
+     - recovery (pending).
    * - C1
      - Shedding surplus drops VDC2 below the logic's supply.
      - high

@@ -483,6 +483,56 @@ collapsed at its operating point. The xreg runs that stopped did so
 between 0.7 and 9.1 us, and the three that finished (fast_hot) took about
 12 minutes each.
 
+### The stops are NaNs from wild Newton iterates
+
+With `set ngdebug` ngspice says why a point fails where the log only says
+'cause unrecorded': the solution is NaN (it names the first node of the
+list, AC). Hand reruns of 2026-12-21 on the schematic (copies of the run
+folders of `signoff sim` of rails and function at tt):
+
+- Rails at tt, VIN 2.0, 0.5 / 2.5 mA, second sample, stopped at 295.6 ns
+  as before. Every node saved up to the stop shows acmp_n's arm latch
+  clearing in the last steps: `a` falls from 2.97 to 0.96 V as AC rises
+  through the turn-on threshold, `arm` falls from 3.06 V, and the stack
+  nodes `l1` and `l3` sit at 3.06 and 3.31 V, above VDC1 (2.97 V), where
+  only coupling and leakage put them. The other rails stops at tt fall at
+  the same phase of the period or at SN's turn-on.
+- Function at tt with a 2 ns step limit: NaNs appear within the first
+  periods and are cured by cutting the step, until the run stops at 88 ns
+  at acmp_p's turn-off decision (o2 rising). With the 0.5 ns limit the same
+  deck runs through with no NaN at all.
+- A lone sg13_hv_pmos (10 um / 0.45 um) in a DC operating point returns NaN
+  with 10 kV on its drain, and none at 3 kV; the NMOS and rhigh returned
+  none up to 10 kV.
+
+So a Newton iterate that flings a node to kilovolts gives a NaN, and the
+step is cut. A node held by a transistor's drive comes back at the next
+iterate, but a node that only leakage and the 10 Gohm floor define (the
+latch's stack nodes, a floating plate) can be flung again at any step, and
+the run stops when even the smallest step gives a NaN. The cure is the one
+the review asked for: no node defined by leakage alone.
+
+### Settling of the steady decks
+
+Settling, attempt 1: the integrator stepped only when the last two samples
+agree, so that alternating samples (the kick alone holding VDC2 at its
+threshold) could not wind the code up. In a toy loop (VDC2 moving 1 to
+4 mV a period per code step, one or two periods of delay) it cut the median
+drift between the window's halves two to four times. In the receiver (rails
+at tt, 16 runs, 2026-12-21, schematic, same presets) 4 runs were refused as
+not settled against 3 before, so it was not adopted. The unsettled runs
+relax over 10 to 20 periods from the preset, with the code overshooting by
+four to five steps while VDC2 at light load moves 5 to 10 mV a period.
+
+Settling, attempt 2: VDC1's window hysteresis cut to a third (regcmp 1's
+feedback resistors 5102 um instead of 1692 um, 15 mV at the rail instead of
+46 mV), because a long run of the unsettled case (tt, VIN 2.0, 0.5 / 2.5 mA,
+3.5 us, hand run) showed a limit cycle of about 14 periods with VDC1's
+period means swinging 2.98 to 3.07 V, twice the old hysteresis, and VDC2's
+1.156 to 1.204 V; no 10-period window of that run passed the drift check for
+long. Rails at tt (16 runs, 2026-12-21, schematic) then refused 6 runs as
+unsettled and stopped 2, against 3 and 4, so it was not adopted either.
+
 ### Operating-point presets
 
 Each steady-state deck starts from the regulated operating point of its
@@ -777,3 +827,59 @@ when a row goes from pass to fail by its figure, so the clean-clone run of
 The next attempt needs a slip that moves the model's PCE error past 4
 points while both simulations still settle.
 
+
+## 11. SP fires once a positive half (R32)
+
+At fast_hot SP used to fire a second time 8 to 9 ns after the first, with
+AC only 20 to 30 mV above VDC1 and the coil current already reversed, and
+it carried 0.12 nC a period back from VDC1. VMAX sagged 0.56 V below VDC1
+after SP's turn-off, because vmax_sel's 40 pF supplied SP's gate charge and
+refills only once AC is a threshold away from VDC1. That left SP's drain
+junction forward biased and MP1n's well, then on VMAX, pulled the trip down.
+
+MP1n's n-well now sits on AC, as MP1c's did. acmp_p holds a fired latch,
+set once SP turns on and cleared while AC is a threshold below VDC1 (the
+rearm), and an arm gate that holds SP's first driver off once the
+comparator releases, so SP cannot fire again in the same half. While the
+arm gate is low, sw_p charges SP's gate from VDC1 and ties VMAX to VDC1,
+and SP's pull-up to VMAX shrinks to 40 um. A refill switch alone did not
+do: an 80 um VDC1-to-VMAX switch still let VMAX fall 0.19 V (core_diode at
+tt, hand run), because SP's gate charge is drawn in about 0.5 ns. The
+rearm follows AC rather than CLK, which is always earlier than CLK's
+rising edge and keeps the block's benches without a clock recovery. Moving
+the well raised the static trip by about 50 mV, and Rn went from 4.5 to
+3 um to bring it back (VDC1 + 0.124 V at tt, the clamp trip unchanged at
+VDC1 + 0.438 V).
+
+| run (schematic, 2026-12-21) | SP forward / reverse (nC a period) | SP loss | lowest VMAX - VDC1 |
+|---|---|---|---|
+| pce fast_hot, nominal, before (hand copy with SP's current probed) | 0.310 / 0.124 | 2.03 mW | -0.564 V |
+| the same after | 0.171 / 0.0001 | 0.55 mW | -0.059 V |
+| function tt before (signoff sim) | 0.179 / 0.0002 | | -0.254 V |
+| function tt after (signoff sim) | 0.174 / 0.0002 | | -0.053 V |
+
+Two things got worse. PCE at tt fell from 73.9 to 72.4 % in the first
+runs and 73.1 % with presets regenerated for the new circuit: SP now turns
+on with AC 0.32 to 0.42 V above VDC1 instead of 0.28 to 0.33 V, because
+the well no longer speeds it up, and the tank capacitance's energy dumped
+at turn-on accounts for about 0.1 to 0.2 mW. And fast_hot now has power to
+spare: VDC1 rises to 3.07 V, its window skips about half of the positive
+halves, and the runs there relax over many periods (function at fast_hot
+refused as unsettled with the old presets). Before, SP's reverse
+conduction burnt that surplus. The C_RX bank is the actuator that sheds
+it.
+
+The first cut of the rearm (a 1 um PMOS against a 0.5 / 2 um keeper) did
+not clear the latch in char_core at slow_cold, where AC rests at 1.2 V
+between cycles, so the model bench found no SP delay there. The rearm
+device is now 2 um and the keeper 8 um long (char_core at slow_cold, hand
+run: SP's delays 2.44 and 3.66 ns).
+
+The new figures of every whole-receiver bench come from 10 mohm straps in
+SP's drain, the tank clamp's and tank shunt's sources and the VDC2 clamp's
+drain, and from 0 V sources on the quiet supply taps in the bench. pce at
+tt (signoff sim after the repair, nominal sample) takes 12.23 mW in: SP
+0.47 mW, SN 1.54 mW, the clamps and shunts none, the quiet supplies
+0.17 mW and the rest (gate drive, bias, the capacitors' series resistance
+and the coil's share of the tank) 1.21 mW. Per period the coil's charge,
+SN's, SP's and the clamps' close at AC within 4 pC.
