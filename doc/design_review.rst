@@ -259,14 +259,12 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
    * - R34
      - acmp_n's selected plates lift by 2 V at SN's turn-on; runs stop there.
      - high
-     - Hold bits level-shifted to VDC1 (an inverter on VDC2 and a
-       cross-coupled pair on VDC1, no static current), selected plates held
-       by VDC1-gated switches, unselected plates tied to the ramp through a
-       transmission gate, the arm latch replaced by the arming delay, stack
-       nodes clamped. blk_hold (hand runs, 2026-12-21): highest selected
-       plate 2.05 to 2.22 V before, 0.36 to 0.39 V after; a code change from
-       2 ns before to 2 ns after the request takes the new code at every
-       corner. Rails at tt over four seeds: 5 stops in 64 runs against 10.
+     - A rework (hold bits level-shifted to VDC1, selected plates held by
+       VDC1-gated switches, unselected plates tied to the ramp, no arm latch)
+       held the plates within 0.39 V and halved the rails stops at tt (5 in
+       64 against 10), but failed the thresholds deck's operating point in
+       1 to 3 of 30 samples, so acmp_n is unchanged (doc/notes.md 12);
+       pending.
      - blk_hold at three corners with the code changed around the request;
        every whole-receiver bench prints plate_max_v; the stop column of the
        README's CI time table.
@@ -287,10 +285,11 @@ costs margin on a locked row or CI, **low** is a wrong figure in the plan.
    * - R37
      - The sign-off needs about 310 CPU-minutes once every run finishes.
      - high
-     - The stops were traced to NaNs from Newton iterates that fling
-       leakage-defined nodes to kilovolts (doc/notes.md 6); acmp_n and
-       acmp_p lost those nodes. The cost per microsecond is in the README's
-       CI time table.
+     - The stops were traced to NaNs that the solver's retries keep once
+       an iterate has flung a node to kilovolts (doc/notes.md 6); SP's
+       repair (R32) is in, acmp_n's rework (R34) is not. A 1 or 2 ns step
+       limit still stops at SP's turn-on, so the 0.5 ns limit and the cost
+       stay; pending.
      - The CI time table's stop column; the sign-off run named in the README.
    * - R38
      - A bank switch without gate drive at start-up leaves the tank off tune.

@@ -12,11 +12,13 @@ synchronised to the carrier recovered from the coil node. The whole receiver
 is simulated at transistor level in ngspice, with its phase controller
 running as a synthesised sg13g2 gate netlist in d_cosim.
 
-Both rails regulate at typical, with the logic acting. A real-number model
-of the receiver (`model/alnor_model.sv`) tracks the transistors' PCE within
-4 points at every corner, and the controller goes through the kit's
-OpenROAD flow to a routed block. The corners, loop stability and the drawn
-core are still open (see Results and `signoff/pending`).
+Both rails regulate at typical, with the logic acting. SP fires once a
+positive half and takes its turn-off charge from VDC1, so it no longer
+conducts back at fast_hot. A real-number model of the receiver
+(`model/alnor_model.sv`) tracks the transistors' PCE within 1 point at every
+corner, and the controller goes through the kit's OpenROAD flow to a routed
+block. The corners, the solver's stops, loop stability and the drawn core
+are still open (see Results and `signoff/pending`).
 
 ## Block diagram
 
@@ -45,57 +47,56 @@ controller's d_cosim interface with sg13g2 buffers on VDC2), and the top
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of this
-repository, 2026-12-21 (12:24 to 12:54, commit cd2c5fe), on the
+repository, 2026-12-21 (21:06 to 21:19, commit ae5a7d9), on the
 **schematic** (no layout is drawn yet), the model rows on the model. It
 ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`, and
 both planted faults were caught. Worst value over the row's corners (tt,
-slow_cold, fast_hot), 'at' cases and mismatch samples; "no value" counts the
-runs that gave none, on the solver's 'timestep too small' (21 of the 85
-coil-fed runs, doc/notes.md 6) or on the drift check of the steady decks.
+slow_cold, fast_hot), 'at' cases and mismatch samples. "No value" counts the
+runs that gave none: 29 of the 85 coil-fed runs stopped on the solver's
+'timestep too small' (doc/notes.md 6) and 19 more were refused by the drift
+check of the steady decks.
 
 | row | limit | figure (schematic) | state |
 |---|---|---|---|
-| function_tt | rail error <= 5 % | 0.73 % at tt (VDC1 2.978 V, VDC2 1.205 V) | met |
-| function | <= 5 % | 0.73 % tt, 2.40 % fast_hot, 5.79 % slow_cold (VDC1 2.826 V) | pending |
-| pce | >= 70 % | 73.4 to 73.9 % tt (one sample stopped), 76.3 to 76.9 % slow_cold, 55.9 to 57.1 % fast_hot | pending |
-| pce_stretch | >= 80 % (stretch) | 73.9 % at tt | stretch, gates nothing |
-| vdc1_accuracy | <= 5 % | up to 7.3 % (fast_hot, VIN 2.0, full load: VDC1 2.781 V); 19 of 48 runs no value (8 stopped, 11 not settled) | pending |
-| vdc2_accuracy | <= 5 % | at most 2.9 %; 19 of 48 runs no value | pending |
-| xreg_vdc1 | <= 50 mV | 21 to 33 mV in the three runs that finished (fast_hot); nine stopped | pending |
-| xreg_vdc2 | <= 25 mV | 1.7 to 5.7 mV in the same three runs | pending |
-| recovery | <= 6 us | 3.4 us tt, 3.9 us fast_hot; slow_cold still out at 6.6 us; two runs stopped | pending |
-| thresholds | <= 3 % | 2.61 % (slow_cold, 30 runs with mismatch) | met |
-| iq | <= 260 uA | 142.2 uA (tt, three samples from 138.0) | met |
-| device_voltage | <= 3.6 V | 4.36 V tt, 4.43 V slow_cold (passive doubling: AC to -1.17 V); fast_hot stopped | pending |
-| vdc2_max | <= 1.32 V | 1.38 V tt, 1.42 V slow_cold (stress walk); fast_hot stopped | pending |
-| stability | >= 45 deg | -34.2 deg (VDC2 clamp at slow_cold; -29.9 tt, -11.4 fast_hot); acmp_p's reference 49.5 deg | pending |
+| function_tt | rail error <= 5 % | 0.88 % at tt (VDC1 2.974 V, VDC2 1.207 V) | met |
+| function | <= 5 % | 0.88 % tt, 2.20 % fast_hot, 6.07 % slow_cold (VDC1 2.818 V) | pending |
+| pce | >= 70 % | 72.3 to 73.1 % tt, 74.3 to 76.7 % slow_cold, 53.7 % fast_hot (one sample stopped, one not settled) | pending |
+| pce_stretch | >= 80 % (stretch) | 73.1 % at tt | stretch, gates nothing |
+| vdc1_accuracy, vdc2_accuracy, vdc2_min | <= 5 %, <= 5 %, >= 1.08 V | 28 of 48 runs no value (10 stopped, 18 not settled) | pending |
+| xreg_vdc1, xreg_vdc2 | <= 50 mV, <= 25 mV | no value in 12 runs (10 stopped, 2 out of regulation before the step) | pending |
+| recovery | <= 6 us | 4.20 us at tt; five runs stopped | pending |
+| thresholds | <= 3 % | 2.55 % (fast_hot, 30 runs with mismatch) | met |
+| iq | <= 260 uA | 148.6 uA (tt, three samples from 133.8) | met |
+| device_voltage | <= 3.6 V | 4.43 V slow_cold (passive doubling); tt and fast_hot stopped | pending |
+| vdc2_max | <= 1.32 V | 1.388 V slow_cold (stress walk); tt and fast_hot stopped | pending |
+| stability | >= 45 deg | -34.2 deg (VDC2 clamp at slow_cold; -29.9 tt, -11.4 fast_hot) | pending |
 | bias_startup | <= 2 us | 0 us (settled before the rail reached 90 %) | met |
-| model_pce | <= 4 pts | 3.03 pts fast_hot, 0.45 tt, 0.14 slow_cold (model 54.1 / 74.3 / 76.8 %) | met (model) |
-| model_startup | <= 20 us | 4.35 us tt, 3.61 us fast_hot; at slow_cold the model's VDC1 stays 5.1 % low | pending (model) |
+| model_pce | <= 4 pts | 0.74 pts slow_cold, 0.51 fast_hot, 0.25 tt | met (model) |
+| model_startup | <= 20 us | 4.35 us tt, 3.61 us fast_hot; at slow_cold the model's VDC1 stays below 5 % | pending (model) |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus, RTL and gates) | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | 3.79 ns setup (slow), 0.12 ns hold (fast), 0 router violations (routed block) | met |
-| vdc2_min (project) | >= 1.08 V | 1.130 V where measured; 19 of 48 runs no value | pending |
-| fp_hold (project) | 0 resets | 0 at tt and slow_cold; the fast_hot run stopped | pending |
+| fp_hold (project) | 0 resets | 0 at slow_cold; tt and fast_hot stopped | pending |
 | div_thresholds (project) | <= 3 % | 0.86 % (tt, three samples) | met |
-| vdc2_max_fp (project) | <= 1.32 V | 1.312 to 1.433 V over three samples | pending |
+| vdc2_max_fp (project) | <= 1.32 V | 1.323 and 1.337 V, one sample stopped | pending |
 | fault div1_unit_slip | caught | caught by div_thresholds | met |
 | fault test_mux_swap | caught | caught by logic_bench | met |
 
-Every whole-receiver run also prints SN's charges per conduction, the hold
-code's range, AC's minimum and VDC2's band. At tt, full load: SN carries
-0.68 nC forward and 0.33 nC back per conduction, the hold code moves between
-17 and 23, AC's minimum is -0.167 V and VDC2 stays between 1.173 and
-1.251 V. `doc/function_tt.png` shows that run.
+Every whole-receiver run also prints SN's and SP's charges per period, the
+hold code's range, AC's minimum, the lowest VMAX - VDC1, the highest
+selected hold plate and VDC2's band; pce adds its loss breakdown. At tt,
+full load: SN carries 0.68 nC forward and 0.31 nC back, SP 0.174 nC forward
+and 0.0002 nC back, VMAX stays within 53 mV of VDC1, and of the 12.2 mW
+taken in SP loses 0.47 mW, SN 1.57 mW, the quiet supplies 0.17 mW and the
+rest 1.08 mW. `doc/function_tt.png` shows an earlier run of the same deck.
 
 ![whole receiver at tt](doc/function_tt.png)
 
 The steering hold makes the split between the rails at typical (doc/notes.md
-2 and 5). With EN_P low, SP now stays off and a clamp from AC to VDC2 limits
-the free lobe, so VDC1 no longer climbs at light VDC1 load (doc/notes.md 7).
-What is open is mostly at the corners, the VDC2 clamp's unstable loop
-(doc/notes.md 10), and the solver's stops on 'timestep too small', which
-took the figures of 21 of the 85 coil-fed runs. The stops come with the
-controller's digital activity (doc/notes.md 6).
+2 and 5). What is open is mostly at the corners (the C_RX bank is not
+built, and with SP repaired fast_hot has power to spare), the VDC2 clamp's
+unstable loop (doc/notes.md 10), the hold loop's cycling at light loads,
+and the solver's stops, which are NaNs kept once an iterate has flung a
+node to kilovolts (doc/notes.md 6).
 
 ## Tools
 
@@ -146,33 +147,32 @@ trade study.
 
 ## CI time table
 
-From the same clean-clone run (`tools/ci_times.py` on its run folders, the
-command benches from their logs): the whole `.ci/run` took 1,784 s on 8
-cores, 223 CPU-minutes in all (the shell's `time`), build and tests 37 s.
-Each simulation is one ngspice thread, so the sum of run times stands for
-CPU time; the flow runs on up to two threads. The coil-fed receiver costs
-0.9 to 1.1 CPU-minutes per simulated microsecond (the aim is 0.45). Runs
-that stopped are left out of the sums: had every run finished, about 310
-CPU-minutes would be needed, which is over the 200 budget and would not fit
-120 minutes on a 2-core machine (doc/notes.md 6).
+From the same clean-clone run (`tools/ci_times.py` on its run folders): the
+whole `.ci/run` took 738 s on 8 cores and 89 CPU-minutes (the shell's
+`time`), build and tests 15 s. Each simulation is one ngspice thread, so
+the sum of run times stands for CPU time. Runs that stopped are left out of
+the sums, and they are why the run was this short: xreg lost ten of its
+twelve 12.5 us runs. The finished coil-fed runs cost 0.32 to 0.47
+CPU-minutes per simulated microsecond, against 0.9 to 1.1 for the same
+decks in the runs of the morning; the machine's speed varies that much
+between runs, so this is not yet a result of the circuit (signoff/pending,
+ci_budget).
 
-| bench (rows) | runs | simulated (us) | sum of run times (min) | per simulated us (min) | longest run (min) | first start to last end (min) |
-|---|---|---|---|---|---|---|
-| function (function_tt, function) | 3 | 3.7 | 4.0 | 1.08 | 1.5 | 1.5 |
-| pce (pce, pce_stretch) | 9 of 10 | 11.1 | 12.7 | 1.14 | 1.6 | 2.9 |
-| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 40 of 48 | 49.5 | 52.7 | 1.06 | 1.6 | 8.4 |
-| xreg (xreg_vdc1, xreg_vdc2) | 3 of 12 | 37.6 | 34.6 | 0.92 | 11.8 | 12.3 |
-| recovery | 4 of 6 | 26.4 | 24.7 | 0.94 | 6.6 | 10.6 |
-| stress (device_voltage, vdc2_max, fp_hold) | 2 of 3 | 13.2 | 8.1 | 0.62 | 4.3 | 4.3 |
-| fpclamp (vdc2_max_fp; trtol 1) | 3 | 7.5 | 8.2 | 1.09 | 2.8 | 2.8 |
-| stability (AC analyses) | 3 | | 7.6 | | 3.0 | 3.1 |
-| model (model_pce, model_startup; block decks, Icarus, one pce run) | 3 | | 7.6 | | 2.6 | 2.6 |
-| flow (flow_setup, flow_hold, flow_route; ORFS, two threads) | 1 | | 3.3 wall | | 3.3 | 3.3 |
-| thresholds | 30 | 300.0 | 13.7 | 0.05 | 0.9 | 5.0 |
-| iq | 3 | 9.0 | 0.5 | 0.06 | 0.2 | 0.3 |
-| bias (bias_startup) | 3 | 30.0 | 0.1 | 0.00 | 0.0 | 0.1 |
-| divthr (div_thresholds) | 3 | 240.0 | 0.3 | 0.00 | 0.1 | 0.3 |
-| logic (logic_bench, logic_reset; Icarus) | 1 | | under 0.1 | | | |
+| bench (rows) | runs | stopped | simulated (us) | sum of run times (min) | per simulated us (min) | longest run (min) | first start to last end (min) |
+|---|---|---|---|---|---|---|---|
+| xreg (xreg_vdc1, xreg_vdc2) | 2 of 12 | 10 | 25.0 | 9.4 | 0.38 | 4.9 | 5.9 |
+| recovery | 1 of 6 | 5 | 6.6 | 2.8 | 0.42 | 2.8 | 2.8 |
+| stress (device_voltage, vdc2_max, fp_hold) | 1 of 3 | 2 | 6.6 | 2.1 | 0.32 | 2.1 | 2.1 |
+| rails (vdc1_accuracy, vdc2_accuracy, vdc2_min) | 38 of 48 | 10 | 47.0 | 18.9 | 0.40 | 0.6 | 3.4 |
+| pce (pce, pce_stretch) | 9 of 10 | 1 | 11.1 | 5.2 | 0.47 | 0.7 | 1.2 |
+| function (function_tt, function) | 3 | 0 | 3.7 | 1.7 | 0.45 | 0.6 | 0.6 |
+| fpclamp (vdc2_max_fp; trtol 1) | 2 of 3 | 1 | 5.0 | 3.0 | 0.60 | 1.5 | 1.7 |
+| stability (AC analyses) | 3 | 0 | | 4.0 | | 1.7 | 1.7 |
+| thresholds | 30 | 0 | 300.0 | 7.7 | 0.03 | 0.5 | 1.6 |
+| iq | 3 | 0 | 9.0 | 0.2 | 0.03 | 0.1 | 0.1 |
+| bias (bias_startup) | 3 | 0 | 30.0 | 0.1 | 0.00 | 0.0 | 0.1 |
+| divthr (div_thresholds) | 3 | 0 | 240.0 | 0.1 | 0.00 | 0.0 | 0.1 |
+| model, flow, logic (command benches) | 3, 1, 1 | | | not in the table | | | |
 
 ## Documents
 

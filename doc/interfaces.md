@@ -22,6 +22,7 @@ Logic-level signals (from or to the controller, which runs on VDC2):
 | clk | clkrec | ctrl | 0..VDC2; high while AC > VDC2 |
 | vfb1, vfb2 | regcmp (one per rail) | ctrl | 0..VDC2; high while the rail is ABOVE its threshold (rail full) |
 | en_p | ctrl (stdcell buffer on VDC2) | acmp_p | 0..VDC2; high = SP's active diode may conduct; low = SP off, the tank clamps from AC to VDC2 above about VDC1 + 0.45 V |
+| arm_p | acmp_p | sw_p | 0..VMAX; low from SP's turn-off until AC is a threshold below VDC1: SP's gate is charged from VDC1, VMAX is tied to VDC1 and SP cannot fire again |
 | hold4 .. hold0 | ctrl (stdcell buffers on VDC2) | acmp_n | 0..VDC2; SN's hold after its current reverses, code x 0.51 ns (MSB first) |
 | s_ovp | ctrl (buffer) | ovp | 0..VDC2; high = tank shunt on (P4, freewheel) |
 | fp_req | ctrl (buffer) | startup | 0..VDC2; high = request forced passive |
@@ -46,9 +47,9 @@ Logic-level signals (from or to the controller, which runs on VDC2):
 ## Blocks
 | cell | ports |
 |---|---|
-| sw_p | ac vdc1 vmax vdc2 gnd in_p fp_n in_c |
+| sw_p | ac vdc1 vmax vdc2 gnd in_p fp_n in_c arm_p |
 | sw_n | ac gnd vmin vdc1 vdc2 in_n fp_n |
-| acmp_p | ac vdc1 vmax vdc2 gnd en_p ib out_p out_c |
+| acmp_p | ac vdc1 vmax vdc2 gnd en_p ib out_p out_c arm_p |
 | acmp_n | ac gnd vmin vdc1 vdc2 hold4 hold3 hold2 hold1 hold0 ib out_n |
 | vmax_sel | ac vdc1 vmax |
 | vmin_sel | ac gnd vmin |

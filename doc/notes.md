@@ -512,6 +512,15 @@ latch's stack nodes, a floating plate) can be flung again at any step, and
 the run stops when even the smallest step gives a NaN. The cure is the one
 the review asked for: no node defined by leakage alone.
 
+The clean-clone run of 2026-12-21, 21:06 (commit ae5a7d9, SP's repair in,
+acmp_n as before) stopped 29 of its 85 coil-fed runs (xreg 10, rails 10,
+recovery 5, stress 2, pce 1, fpclamp 1) and refused 19 more as not settled,
+against 21 and 11 in the run of 12:24. It took 738 s and 89 CPU-minutes,
+short because so many runs stopped early. The finished coil-fed runs cost
+0.32 to 0.47 CPU-minutes per simulated microsecond, against 0.9 to 1.1 for
+the same decks in the morning's runs, so the machine's speed moves the cost
+as much as any change here did.
+
 ### Settling of the steady decks
 
 Settling, attempt 1: the integrator stepped only when the last two samples
@@ -883,3 +892,81 @@ tt (signoff sim after the repair, nominal sample) takes 12.23 mW in: SP
 0.17 mW and the rest (gate drive, bias, the capacitors' series resistance
 and the coil's share of the tank) 1.21 mW. Per period the coil's charge,
 SN's, SP's and the clamps' close at AC within 4 pC.
+
+## 12. acmp_n without leakage-defined nodes (R34), not adopted
+
+Dumps of every node at the stops of the rails deck (tt, four mismatch
+draws, 64 runs, hand reruns of 2026-12-21) put 5 of 10 stops at `b` rising
+about 1.5 ns into SN's conduction, with selected plates at 0.3 to 1.7 V,
+2 at the arm latch clearing after SN's turn-off, 2 at the turn-on
+comparator and 1 at AC's peak in acmp_p. The selected plates were held by
+0.5 to 1 um switches with VDC2-level gates, and an unselected plate
+floated on the ramp.
+
+Each hold bit now goes through an inverter on VDC2 and a cross-coupled
+pair on VDC1, which draws no static current and flips in 1.0 to 1.5 ns
+(3.5 to 7 ns at slow_cold with VDC2 at 0.9 V, and not at 0.8 V). A selected
+plate is held at ground by an NMOS with its gate at VDC1 (0.5 to 4 um), an
+unselected one is tied to the ramp by a small transmission gate, so its
+capacitor takes no part and no plate is left to leakage. The arm latch is
+gone: the arming delay (about 3 ns) does its job, and the two differ only
+for a conduction shorter than that delay. The request and output gates
+have their inner stack nodes clamped to VDC1, and the ramp's long sink
+keeps its gate at VDC1 behind a short switch, so its channel charge no
+longer kicks the ramp at the turn-off decision. The capacitors and the
+sink are 1.2 times the old ones, which takes back the transmission gates'
+delay. acmp_n has 82 MOS instead of 55.
+
+| blk_hold (hand runs, 2026-12-21, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| step, before / after (ns) | 0.5046 / 0.5054 | 0.5029 / 0.5082 | 0.5092 / 0.5042 |
+| code-0 hold, before / after (ns) | 3.160 / 3.079 | 3.051 / 2.867 | 3.438 / 3.439 |
+| worst weight error, before / after (steps) | 0.40 / 0.03 | 0.35 / 0.12 | 0.53 / 0.22 |
+| highest selected plate, before / after (V) | 2.15 / 0.38 | 2.22 / 0.36 | 2.05 / 0.39 |
+
+In the new code-change case the code goes 15 to 16 and back at -2.0 to
++2.0 ns from the request in 0.5 ns steps: the new design takes the new code
+in 9 of 9 at every corner, within 0.07 step. The old one, changed 1 ns
+after the request, held 5.1 steps too long at tt and 8.0 at fast_hot.
+
+| rails at tt, 16 runs (stopped / not settled / value) | before | after |
+|---|---|---|
+| default draw | 3 / 4 / 9 | 3 / 3 / 10 |
+| --seed 7 | 3 / 6 / 7 | 1 / 3 / 12 |
+| --seed 3 | 2 / 6 / 8 | 1 / 5 / 10 |
+| --seed 11 | 2 / 5 / 9 | 0 / 7 / 9 |
+| all 64 | 10 / 21 / 33 | 5 / 18 / 41 |
+
+Of the six stops left in 80 runs, four are at SN's turn-on comparator as
+AC crosses about 0.13 V, one at `a` falling after turn-off and one at AC's
+peak in acmp_p. The function deck at tt took 49.3 against 45.9 CPU-s (mean
+of eight runs each, +7 %). With rshunt removed from the decks the function
+deck at tt runs through (0.68 %), but the rails set stopped once more, so
+the 10 Gohm floor stays.
+
+Attempts that did not make it: keeping the arm latch with clamped stack
+nodes stopped 7 runs of 16; a level shifter that made the complement with
+an NMOS gated by VDC2 failed the operating point at slow_cold; a
+capacitor driven by the request to take back the transmission gates' delay
+made the hold non-linear; slowing the turn-on edges with extra load on `a`
+and `reqb` gave 2 stops against 3 in 64 runs, within the noise.
+
+This acmp_n is not in the product. The clean-clone run of 2026-12-21,
+20:36 (commit d417db5, with it) failed the met row thresholds: in one
+mismatch sample at slow_cold every operating-point method failed, the
+transient fallback included, and the solution went to NaN. Starting guesses
+for every node moved the failure to two samples at tt and one at fast_hot
+(signoff sim of thresholds, 30 runs), while the previous acmp_n with the
+repaired acmp_p gave 30 of 30 (worst 2.55 %). The receiver on DC rails in
+freewheel mode, as the thresholds and iq decks hold it, has an operating
+point that the new level shifters or clamped stacks make hard to find; the
+rework has to pass those decks before it goes back in. The same run also
+stopped all twelve xreg runs and four of six recovery runs, against nine and
+two in the last run without it, so its gain in the rails set (5 stops in 64
+against 10) did not carry over to the long decks.
+
+Regenerating the presets for that core was no help either: a generation
+from `signoff sim` of function, pce and rails at 20:12 made function at tt
+stop at 0.19 us, and the 19:28 one left fast_hot drifting 0.90 % over the
+window, so one gating run or the other lost its figure. With the previous
+acmp_n the 19:28 generation serves, and it is the one in bench/op_preset.inc.
