@@ -521,6 +521,11 @@ short because so many runs stopped early. The finished coil-fed runs cost
 the same decks in the morning's runs, so the machine's speed moves the cost
 as much as any change here did.
 
+The rails deck at every corner with a second mismatch draw (`signoff sim
+signoff/alnor.toml rails --seed 7`, 2026-12-21 21:38, the same commit)
+stopped 13 of 48 runs (tt 5, slow_cold 4, fast_hot 4) and refused 21 as not
+settled (tt 7, slow_cold 5, fast_hot 9), so the second draw fares no better.
+
 ### Settling of the steady decks
 
 Settling, attempt 1: the integrator stepped only when the last two samples
