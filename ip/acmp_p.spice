@@ -13,7 +13,7 @@ XMpb pb pb vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
 * SP turn off before its current reverses (static VDC1 + 0.12 V at tt).
 * MP1c on t trips at AC = VDC1 + I0 (Rn + Rc) for the clamp.
 XMP2 t w vdc1 vdc1 sg13_hv_pmos w=16u l=0.45u ng=2          ; moderate inversion at I0
-XRc t u gnd rhigh w=0.5u l=9.5u                                 ; ~32 kohm: clamp trip VDC1 + 0.43 V at tt
+XRc t u gnd rhigh w=0.5u l=9.5u                               ; ~32 kohm: clamp trip VDC1 + 0.43 V at tt
 XRn u w gnd rhigh w=0.5u l=3u                                 ; ~10 kohm
 XCu u vdc1 cap_cmim w=12u l=12u                               ; holds u against AC's coupling
 XCt t vdc1 cap_cmim w=12u l=12u
@@ -66,7 +66,7 @@ XMc1n out_c oc gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 XMfs firedb out_p gnd gnd sg13_hv_nmos w=1u l=0.45u
 XMfr firedb ac vdc1 vdc1 sg13_hv_pmos w=2u l=0.45u
 XMfkp firedb fired vdc1 vdc1 sg13_hv_pmos w=0.5u l=2u         ; weak keeper
-XMfkn firedb fired gnd gnd sg13_hv_nmos w=0.5u l=8u         ; rearm wins at AC = VDC2, slow_cold
+XMfkn firedb fired gnd gnd sg13_hv_nmos w=0.5u l=8u          ; rearm wins at AC = VDC2, slow_cold
 XMfp fired firedb vdc1 vdc1 sg13_hv_pmos w=0.5u l=0.45u
 XMfn fired firedb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 

@@ -87,7 +87,13 @@ selected hold plate and VDC2's band; pce adds its loss breakdown. At tt,
 full load: SN carries 0.68 nC forward and 0.31 nC back, SP 0.174 nC forward
 and 0.0002 nC back, VMAX stays within 53 mV of VDC1, and of the 12.2 mW
 taken in SP loses 0.47 mW, SN 1.57 mW, the quiet supplies 0.17 mW and the
-rest 1.08 mW. `doc/function_tt.png` shows an earlier run of the same deck.
+rest 1.08 mW. At fast_hot (function) SN carries 0.81 / 0.44 nC, SP 0.187 /
+0.0001 nC, VMAX stays within 62 mV of VDC1, AC's minimum is -0.205 V and VDC2
+spans 1.167 to 1.264 V; at slow_cold the same figures are 0.59 / 0.24 nC,
+0.161 / 0.0002 nC, 44 mV, -0.144 V and 1.177 to 1.246 V. The highest
+selected hold plate still reaches 1.7 to 2.0 V (acmp_n's rework that held it
+below 0.4 V is not in, doc/notes.md 12). `doc/function_tt.png` shows an
+earlier run of the same deck.
 
 ![whole receiver at tt](doc/function_tt.png)
 
