@@ -4,8 +4,10 @@ ALNOR thresholds - freewheel-mode regulation thresholds read at the TEST pin
 * recovery and controller included, with no carrier edge at all).
 *   TM = 10:  VDC2 at 1.2 V, VDC1 ramps 2.90 -> 3.20 -> 2.90 V (1..5 us)
 *   TM = 11:  VDC1 at 3.0 V, VDC2 ramps 1.10 -> 1.30 -> 1.10 V (6..10 us)
-* The ramps (0.15 V/us and 0.1 V/us) move the rail by about 1 mV in the
-* comparator's 8 ns decision time, 0.04 % of a threshold.
+* VDC1's 0.15 V/us ramp puts about 1.2 mV of lag into its readings. VDC2's
+* readings move by more (about 1.7 mV each at tt against a 0.01 V/us ramp),
+* because a slow ramp builds the comparator's overdrive slowly, and further
+* with a load on TEST (none here).
 * rxmeas.py reads the rail voltage where TEST rises and falls in each
 * segment and prints the worst error against the design values.
 .include $ROOT/bench/rx_dut.inc

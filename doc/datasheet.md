@@ -24,7 +24,7 @@ diagram and the blocks are in the README and `doc/interfaces.md`.
 | VDC1 | supply | 3.0 V | upper rail |
 | GND | supply | 0 V | ground and substrate |
 | VDC1Q, VDC2Q | supply | as VDC1, VDC2 | quiet feeds of the comparators, bias and controller, joined to VDC1 and VDC2 at the output capacitors |
-| VREF | input | 0.6 V | reference for the windows and detectors (gate loads only) |
+| VREF | input | 0.6 V | reference for the windows and detectors. It also carries the comparators' hysteresis current (about 0.3 uA). Every figure here is with VREF driven through 1 kohm, and a 100 kohm source moves VDC2's thresholds beyond 3 %. |
 | TM1, TM0 | input | 0 or VDC2, static | test mode |
 | TEST | output | 0 to VDC2 | a window's comparator in freewheel, 0 otherwise |
 
@@ -65,7 +65,7 @@ three corners and their mismatch samples where the run gave a value.
 | VDC2 band while the logic runs | all cases measured | 1.173 to 1.251 V | down to 1.130 V | 1.08 V minimum | schematic |
 | power conversion efficiency | full load | 73.9 % | 55.9 to 76.9 % | 70 % minimum | schematic |
 | input power | full load | 12.1 mW | 10.5 to 15.5 mW | | schematic |
-| recovery from VDC1 1.8 V, VDC2 0.9 V | full load | 3.4 us | 3.9 us at fast_hot; slow_cold not within 5 % at 6.6 us | 6 us | schematic |
+| recovery from VDC1 1.8 V, VDC2 0.9 V | full load | 4.20 us (clean-clone sign-off run of 2026-12-21, 21:06, commit ae5a7d9) | 3.9 us at fast_hot; slow_cold not within 5 % at 6.6 us | 6 us | schematic |
 | start-up from discharged outputs | full load | 4.35 us | 3.61 us at fast_hot; slow_cold not within 5 % | 20 us | model |
 | VDC1 move across VDC2's load step | 0.5 to 2.5 mA | | 21 to 33 mV (fast_hot only) | 50 mV | schematic |
 | VDC2 move across VDC1's load step | 0.5 to 2 mA | | 1.7 to 5.7 mV (fast_hot only) | 25 mV | schematic |
@@ -94,8 +94,8 @@ The four regulation thresholds are read with the rails on DC supplies and
 no carrier, so that nothing but the comparators moves TEST.
 
 1. Connect VDC1 and VDC2 to DC supplies (each through at most 1 ohm) at
-   3.0 V and 1.2 V, VREF to 0.600 V, and leave AC connected to the coil
-   with no field (or open).
+   3.0 V and 1.2 V, VREF to 0.600 V through at most 1 kohm, and leave AC
+   connected to the coil with no field (or open).
 2. Set TM1 TM0 = 10. The tank shunt turns on and TEST follows VDC1's
    comparator.
 3. Ramp VDC1 from 2.90 V to 3.20 V and back to 2.90 V at 0.15 V/us or
@@ -118,6 +118,10 @@ no carrier, so that nothing but the comparators moves TEST.
 The design values follow from the dividers' nominal ratios, VREF = 0.6 V and
 the comparators' hysteresis networks (`ip/div1.spice`, `ip/div2.spice`,
 `ip/regcmp.spice`). VDC1's window compares VDC1 - VDC2, so VDC2 must sit at
-1.200 V during step 3. At these ramp rates the rail moves by about 1 mV in
-the comparator's decision time. The `thresholds` bench runs exactly this
-sequence on the transistors.
+1.200 V during step 3. At 0.15 V/us VDC1's reading lags its threshold by
+about 1.2 mV. VDC2's reading moves by more, because its comparator builds its
+overdrive slowly on a slow ramp. At tt each VDC2 threshold moves by about
+1.7 mV at 0.1 V/us against 0.01 V/us with TEST unloaded, and by about 3.9 mV
+with 10 pF on TEST, against a design window of 18.2 mV. Ramp VDC2 at
+0.01 V/us, or load TEST lightly, where that error matters. The `thresholds`
+bench runs exactly this sequence on the transistors, with TEST unloaded.

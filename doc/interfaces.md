@@ -13,7 +13,7 @@ file's name, hand-written, sg13_hv MOS unless a kit standard cell is named.
 | gnd | substrate and ground (node 0 at the top) | 0 |
 | vmax | max(ac, vdc1), n-well of SP and of the AC-side PMOS | |
 | vmin | min(ac, gnd), off-gate rail of SN | |
-| vref | 0.6 V reference from the bench, through a real source resistance | gate loads only |
+| vref | 0.6 V reference from the bench, through 1 kohm (bench/rx_dut.inc) | carries regcmp 2's hysteresis network (RA about 14 kohm to RF about 1.8 Mohm, up to 0.33 uA each way) and div1's VREF leg, so a source resistance adds to RA and widens VDC2's window |
 | ib_* | bias: 5 uA sourced INTO the consumer's ib pin from VDC1 by the bias block's PMOS mirror; the consumer sinks it in a diode-connected sg13_hv_nmos to gnd and mirrors it | |
 
 Logic-level signals (from or to the controller, which runs on VDC2):
