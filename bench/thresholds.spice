@@ -4,10 +4,9 @@ ALNOR thresholds - freewheel-mode regulation thresholds read at the TEST pin
 * recovery and controller included, with no carrier edge at all).
 *   TM = 10:  VDC2 at 1.2 V, VDC1 ramps 2.90 -> 3.20 -> 2.90 V (1..5 us)
 *   TM = 11:  VDC1 at 3.0 V, VDC2 ramps 1.10 -> 1.30 -> 1.10 V (6..10 us)
-* VDC1's 0.15 V/us ramp puts about 1.2 mV of lag into its readings. VDC2's
-* readings move by more (about 1.7 mV each at tt against a 0.01 V/us ramp),
-* because a slow ramp builds the comparator's overdrive slowly, and further
-* with a load on TEST (none here).
+* These ramps read up to 0.33 % away from ramps ten times slower at tt
+* (VDC1 5 and 10 mV high, VDC2 about 1.7 mV out each way). A load on TEST
+* moves the readings further, and TEST carries 100 kohm alone here.
 * rxmeas.py reads the rail voltage where TEST rises and falls in each
 * segment and prints the worst error against the design values.
 .include $ROOT/bench/rx_dut.inc

@@ -24,9 +24,16 @@ diagram and the blocks are in the README and `doc/interfaces.md`.
 | VDC1 | supply | 3.0 V | upper rail |
 | GND | supply | 0 V | ground and substrate |
 | VDC1Q, VDC2Q | supply | as VDC1, VDC2 | quiet feeds of the comparators, bias and controller, joined to VDC1 and VDC2 at the output capacitors |
-| VREF | input | 0.6 V | reference for the windows and detectors. It also carries the comparators' hysteresis current (about 0.3 uA). Every figure here is with VREF driven through 1 kohm, and a 100 kohm source moves VDC2's thresholds beyond 3 %. |
+| VREF | input | 0.6 V | reference for the windows and detectors, also carrying the comparators' hysteresis current (below) |
 | TM1, TM0 | input | 0 or VDC2, static | test mode |
 | TEST | output | 0 to VDC2 | a window's comparator in freewheel, 0 otherwise |
+
+VREF is not a gate load alone. It carries the comparators' hysteresis
+current (about 0.3 uA), so its source resistance adds to the hysteresis
+network and widens VDC2's window. Every figure here is with VREF driven
+through 1 kohm. Through 100 kohm VDC2's thresholds read 1.2753 V and
+1.1342 V (+5.5 % and -4.8 %, beyond the 3 % limit), on the schematic at tt,
+nominal, in the tester procedure below (run of 2026-12-22).
 
 ## Modes
 
@@ -118,10 +125,14 @@ no carrier, so that nothing but the comparators moves TEST.
 The design values follow from the dividers' nominal ratios, VREF = 0.6 V and
 the comparators' hysteresis networks (`ip/div1.spice`, `ip/div2.spice`,
 `ip/regcmp.spice`). VDC1's window compares VDC1 - VDC2, so VDC2 must sit at
-1.200 V during step 3. At 0.15 V/us VDC1's reading lags its threshold by
-about 1.2 mV. VDC2's reading moves by more, because its comparator builds its
-overdrive slowly on a slow ramp. At tt each VDC2 threshold moves by about
-1.7 mV at 0.1 V/us against 0.01 V/us with TEST unloaded, and by about 3.9 mV
-with 10 pF on TEST, against a design window of 18.2 mV. Ramp VDC2 at
-0.01 V/us, or load TEST lightly, where that error matters. The `thresholds`
-bench runs exactly this sequence on the transistors, with TEST unloaded.
+1.200 V during step 3.
+
+The readings depend on the ramp rate and on the load on TEST. On the
+schematic at tt, nominal (this sequence with changed ramps and loads, run of
+2026-12-22), ramps ten times slower than those above read every threshold
+within 0.15 % of its design value. At the stated rates VDC1's readings are
+5.1 mV (rising) and 10.1 mV (falling) higher than that, and VDC2's window is
+24.0 mV wide against 20.6 mV (design 18.2 mV), each threshold about 1.7 mV
+further out. 10 pF on TEST moves each threshold by a further 2 to 4 mV. The
+`thresholds` bench runs exactly this sequence on the transistors, at the
+stated rates and with TEST loaded by 100 kohm alone.
